@@ -1,0 +1,20 @@
+offset: zero input, start-up and two held samples
+.include spice/samplehold.spice
+.include benches/supplies.inc
+.options method=gear reltol=1e-4
+
+vp1 p1s 0 pulse(0 {vdd} 1n 100p 100p 23.9n 50n)
+vp2 p2s 0 pulse(0 {vdd} 26n 100p 100p 23.9n 50n)
+vrun runs 0 pwl(0 0 401n 0 401.1n {vdd})
+vinp vinps 0 0.6
+vinn vinns 0 0.6
+
+.control
+save v(voutp) v(voutn)
+tran 20p 500n
+let vdiff = v(voutp)-v(voutn)
+meas tran held find vdiff at=499.5n
+let offset_mv = held*1000
+echo offset_mv = $&offset_mv
+.endc
+.end

@@ -1,0 +1,22 @@
+sfdr_hi: 64 held samples of a 9.6875 MHz, 1 Vpp sine
+.include spice/samplehold.spice
+.include benches/supplies.inc
+.options method=gear reltol=1e-4
+
+vp1 p1s 0 pulse(0 {vdd} 1n 100p 100p 23.9n 50n)
+vp2 p2s 0 pulse(0 {vdd} 26n 100p 100p 23.9n 50n)
+vrun runs 0 pwl(0 0 401n 0 401.1n {vdd})
+
+* 31 cycles in 64 samples at 20 MHz, first sample at 425.05 ns
+vinp vinps 0 sin(0.6 0.25 9.6875meg 0 0 30)
+vinn vinns 0 sin(0.6 -0.25 9.6875meg 0 0 30)
+
+.control
+save v(voutp) v(voutn)
+tran 20p 3.6u 0 50p
+let vdiff = v(voutp)-v(voutn)
+set wr_singlescale
+set wr_vecnames
+wrdata sfdr.txt vdiff
+.endc
+.end
