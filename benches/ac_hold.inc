@@ -73,3 +73,6 @@ lbfp xsamp.cap_top_flipp bfp 1g
 ebfp bfp xsamp.cap_bottom_flipp vdd 0 0.87
 lbfn xsamp.cap_top_flipn bfn 1g
 ebfn bfn xsamp.cap_bottom_flipn vdd 0 0.87
+
+* without a start near the held level the ff_cold solution diverges
+.nodeset v(xsamp.cap_top_flipp)={0.6+0.87*vdd} v(xsamp.cap_top_flipn)={0.6+0.87*vdd}

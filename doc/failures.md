@@ -48,5 +48,7 @@ Each failure below was met while designing the first whole circuit on schematic 
 
 **Phase margin read with empty bootstrap capacitors.** The loop bench gave 19 degrees at ss_cold and 50 degrees at ss_hot, and the window bench put the NMOS cascode source pole at 0.32 times the AN unity-gain frequency at ss_cold. A DC solution leaves the flip-around gates' bootstrap capacitors empty, so the NMOS gate sat at 1.05 V against about 1.64 V in the hold transient, and at ss_cold only the PMOS half of the gate conducted (about 25 kohm). A DC-only source through 1 GH now holds each of these capacitors at 0.87 VDD, the level of the tt hold transient. The margin is then 70.5 degrees at ss_cold and 71.9 degrees at ss_hot, and the window ratio 3.10 at ss_cold.
 
+**No operating point at ff_cold with the bootstrap fixture.** With the bootstrap fixture added, dcgain, loop, window and boost found no operating point at ff_cold: gmin and source stepping failed and every node came out as NaN. The fixture holds each bootstrap capacitor's top plate about 1.7 V above ground at 1.26 V, far from where the solver starts. A nodeset at 0.6 V + 0.87 VDD on both top plates gives a solution at once, and the four benches then meet their rows at ff_cold (`signoff sim` at ff_cold).
+
 **Swing ends read at zero output.** dcgain and stacks solved the operating point at 0.25 V a side from scratch. ngspice fell back to a transient operating point that ended with both outputs near 0.50 V, so gain_pos and gain_neg were read at zero swing (87.5 dB at tt for both), and at ss_hot no operating point was found at all. Both benches now reach the swing ends by a dc sweep out from zero, and dcgain takes each gain as the slope of the swept transfer with the node tolerance at 1e-12 V. The swept gain at zero output agrees with the 10 Hz ac gain to 0.001 dB at ss_cold and ss_hot, and the gain at the swing ends is 78.4 dB at ss_hot.
 
