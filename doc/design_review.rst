@@ -27,8 +27,10 @@ reading of the plan and the specification added row 9.
        3u/0.13, sized at ss_cold. Plain transmission gates would have
        needed 107u NMOS and 160u PMOS for the same change of resistance
        over 0.32 to 0.88 V. p1e and p1e_b drive the output short.
-     - ``make review`` (benches/switches.sp at tt, run once outside CI);
-       rows sfdr, hold and pm_hold at ss_cold in CI
+     - ``make review`` (benches/switches.sp, run once at tt outside CI:
+       139 to 148 ohm, a change of 8.3 ohm, on every gate); rows sfdr,
+       hold and pm_hold at ss_cold in CI. The other three corners were
+       run on the gates alone while sizing, not by this target.
    * - 2
      - The ac benches have no valid operating point: cmfb and the hold-phase
        OTA inputs are held only as charge, so a fixed cmfb opens the
@@ -44,7 +46,9 @@ reading of the plan and the specification added row 9.
        from zero, since a solution from scratch there falls back to a
        transient operating point that ends away from the swing.
      - dcgain, loop, window and boost print vout_cm, vx_cm and cmfb, to be
-       compared with hold at the same corner
+       compared with hold at the same corner. They agree within 4 mV at
+       tt, ss_cold and ff_cold. At ss_hot vx_cm differs by 6.5 mV, which
+       stays open in signoff/pending.
    * - 3
      - The gain budget added the two booster gains. They multiply the two
        halves of a parallel output resistance, so 50 dB unboosted with
@@ -64,7 +68,8 @@ reading of the plan and the specification added row 9.
        cascodes, booster output devices near weak inversion.
      - ``make review`` (benches/stacks.sp: Vds - Vdsat of every stack
        device of the main OTA and both boosters at zero output and at both
-       swing ends, run once at tt outside CI); rows gain_pos and gain_neg
+       swing ends, run once at tt outside CI: lowest -19 mV on M7 and M8,
+       which stays open in signoff/pending); rows gain_pos and gain_neg
        at every corner in CI
    * - 5
      - Gating the CMFB phases with run left the output common mode about
@@ -75,7 +80,8 @@ reading of the plan and the specification added row 9.
        stays high, so the sampler is held in reset with its outputs shorted
        and its inputs at vcm_in; C1 = C2.
      - row startup at every corner (the hold bench raises run after eight
-       periods)
+       periods). The run of power-down and re-enable is not built yet and
+       stands in signoff/pending.
    * - 6
      - The CI run needed about 250 CPU-minutes against a 30 minute aim.
      - high
