@@ -99,7 +99,7 @@ make review   # every mid-rail gate's resistance and every stack device's Vds - 
 |---|---|
 | xschem/ | one leaf cell a file: ota_main, boost_an, boost_ap, cmfb_sc, bias, sampler, clkgen |
 | spice/ota.spice, spice/samplehold.spice | the levels above the leaves, hand-written |
-| benches/ | ngspice decks, one per bench of the signoff configuration, plus clkgen_timing, switches and stacks |
+| benches/ | ngspice decks, one per bench of the signoff configuration (switches and stacks run only by make review), the clkgen timing deck and two shared includes |
 | tools/ | the SFDR and settling measurements, run after the decks |
 | tests/ | tcltest tests of the measurements, their input cases and the planted fault |
 | signoff/ | the configuration, the locked limits (an exact copy) and the pending list |

@@ -4,7 +4,7 @@ Each failure below was met while designing the first whole circuit on schematic 
 
 ## OTA
 
-**Unboosted gain short of its budget (open).** The folded cascode without boosters gives 42 to 43 dB at tt, against the 55 dB of the gain budget. The NMOS folding sources M3 and M4 sit with Vds close to Vdsat (37 mV spare at tt), because the fold nodes are held at 0.16 V, so their output resistance is low and the boosters make up the difference. The boosted gain still meets gain_zero at tt (89.5 dB). The fix is longer folding sources with lower current density, which needs the fold node budget to be worked again at ss_hot.
+**Unboosted gain short of its budget (open).** The folded cascode without boosters gives 42 to 43 dB at tt, against the 55 dB of the gain budget. The NMOS folding sources M3 and M4 sit with Vds close to Vdsat (37 mV spare at tt), because the fold nodes are held at 0.16 V, so their output resistance is low and the boosters make up the difference. The boosted gain still meets gain_zero at tt (89.4 dB in the CI run). The fix is longer folding sources with lower current density, which needs the fold node budget to be worked again at ss_hot.
 
 **PMOS cascode out of saturation at the positive swing end (open).** At +0.25 V a side, M7 and M8 have a Vds - Vdsat of -19 mV at tt (stacks bench, swept to the swing end), because srcp and srcn sit only 0.22 V below VDD while the plan puts them at 0.16 V. The gain at +0.5 V differential still meets gain_pos at every corner (78.4 dB at ss_hot, the worst, in the CI run). The AP booster's output common mode sets this node, so its reference is to be lowered.
 
