@@ -17,13 +17,9 @@ xbias vdd vss iref pd vinp vinn vbn vbnc vbp vbpc vbias_cm vcm_in vcm_out bias
 xclk vdd vss p1 p2 run p1e p1e_b p1d p1d_b p2l p2l_b c1 c1_b c2 c2_b clkgen
 xsamp vdd vss vinp vinn sxp sxn voutp voutn vcm_in p1e p1e_b p1d p1d_b p2l p2l_b sampler
 
-* the ota from its four blocks, with a break in every loop; the breaks need
-* its inner nets, so the schematic netlist of the ota is read here
-.include build/spice/ota.spice
-xmain vdd vss xp xn voutp voutn foldp foldn srcp srcn gnp gnn gpp gpn cmfb vbn vbp ota_main
-xan vdd vss foldp foldn bgnp bgnn snp snn vbn vbnc vbp vbpc boost_an
-xap vdd vss srcp srcn bgpp bgpn spp spn vbn vbnc vbp vbpc boost_ap
-xcm vdd vss voutp voutn scmfb vcm_out vbias_cm c1 c1_b c2 c2_b cmfb_sc
+* the ota cell with every loop open at its own ports
+xota vdd vss xp xn voutp voutn cmfb scmfb vcm_out vbias_cm vbn vbnc vbp vbpc c1 c1_b c2 c2_b
++ bgnp bgnn gnp gnn bgpp bgpn gpp gpn ota
 
 * breaks: series voltage and shunt current injection, zero unless a run sets them
 vbxp xp sxp dc 0 ac 0
@@ -40,14 +36,6 @@ vbgpp gpp bgpp dc 0 ac 0
 vbgpn gpn bgpn dc 0 ac 0
 ibgpp 0 gpp dc 0 ac 0
 ibgpn 0 gpn dc 0 ac 0
-vsnp snp gnp dc 0 ac 0
-vsnn snn gnn dc 0 ac 0
-isnp 0 snp dc 0 ac 0
-isnn 0 snn dc 0 ac 0
-vspp spp gpp dc 0 ac 0
-vspn spn gpn dc 0 ac 0
-ispp 0 spp dc 0 ac 0
-ispn 0 spn dc 0 ac 0
 
 * next stage, 1 pF a side
 xloadp voutp vss cap_cmim w=25.8u l=25.8u
@@ -57,21 +45,21 @@ xloadn voutn vss cap_cmim w=25.8u l=25.8u
 * each output to its own input, shifted by vcm_in - vcm_out and by the swing
 * (vsw a side), and cmfb at the sensed output level less the voltage on C1
 vsw swing 0 dc 0
-lfxp voutp fxp1 1g
+lfxp voutp fxp1 1t
 eswp fxp1 fxp2 swing 0 1
 efxn xn fxp2 vcm_in vcm_out 1
-lfxn voutn fxn1 1g
+lfxn voutn fxn1 1t
 eswn fxn1 fxn2 swing 0 -1
 efxp xp fxn2 vcm_in vcm_out 1
 bfcm fcm 0 v=(v(voutp)+v(voutn))/2-v(vcm_out)+v(vbias_cm)
-lfcm fcm cmfb 1g
+lfcm fcm cmfb 1t
 
 * the flip-around gates' bootstrap capacitors hold 0.87 vdd through the hold
 * phase (1.03 to 1.05 V in the tt hold transient), which a dc solution leaves
 * out, so a dc-only source restores it
-lbfp xsamp.cap_top_flipp bfp 1g
+lbfp xsamp.cap_top_flipp bfp 1t
 ebfp bfp xsamp.cap_bottom_flipp vdd 0 0.87
-lbfn xsamp.cap_top_flipn bfn 1g
+lbfn xsamp.cap_top_flipn bfn 1t
 ebfn bfn xsamp.cap_bottom_flipn vdd 0 0.87
 
 * without a start near the held level the ff_cold solution diverges

@@ -3,15 +3,15 @@ stacks: vds - vdsat of every stack device at zero output and at the swing ends
 .options reltol=1e-4
 
 .control
-set pmos = ( xmain.xm0 xmain.xm1 xmain.xm2 xmain.xm9 xmain.xm10 xmain.xm7 xmain.xm8 )
-set pmos = ( $pmos xan.xmt1 xan.xmt2 xan.xmip xan.xmin xan.xmlp xan.xmln xan.xmfp xan.xmfn xan.xmap xan.xman )
-set pmos = ( $pmos xap.xmsp xap.xmsn xap.xmcp xap.xmcn )
+set pmos = ( xota.xmain.xm0 xota.xmain.xm1 xota.xmain.xm2 xota.xmain.xm9 xota.xmain.xm10 xota.xmain.xm7 xota.xmain.xm8 )
+set pmos = ( $pmos xota.xan.xmt1 xota.xan.xmt2 xota.xan.xmip xota.xan.xmin xota.xan.xmlp xota.xan.xmln xota.xan.xmfp xota.xan.xmfn xota.xan.xmap xota.xan.xman )
+set pmos = ( $pmos xota.xap.xmsp xota.xap.xmsn xota.xap.xmcp xota.xap.xmcn )
 set plabel = ( main_m0 main_m1 main_m2 main_m9 main_m10 main_m7 main_m8 )
 set plabel = ( $plabel an_t1 an_t2 an_ip an_in an_lp an_ln an_fp an_fn an_ap an_an )
 set plabel = ( $plabel ap_sp ap_sn ap_cp ap_cn )
-set nmos = ( xmain.xm5 xmain.xm6 xmain.xm3 xmain.xm4 xmain.xm3c xmain.xm4c )
-set nmos = ( $nmos xan.xmsp xan.xmsn xan.xmcp xan.xmcn )
-set nmos = ( $nmos xap.xmt1 xap.xmt2 xap.xmip xap.xmin xap.xmlp xap.xmln xap.xmfp xap.xmfn xap.xmap xap.xman )
+set nmos = ( xota.xmain.xm5 xota.xmain.xm6 xota.xmain.xm3 xota.xmain.xm4 xota.xmain.xm3c xota.xmain.xm4c )
+set nmos = ( $nmos xota.xan.xmsp xota.xan.xmsn xota.xan.xmcp xota.xan.xmcn )
+set nmos = ( $nmos xota.xap.xmt1 xota.xap.xmt2 xota.xap.xmip xota.xap.xmin xota.xap.xmlp xota.xap.xmln xota.xap.xmfp xota.xap.xmfn xota.xap.xmap xota.xap.xman )
 set nlabel = ( main_m5 main_m6 main_m3 main_m4 main_m3c main_m4c )
 set nlabel = ( $nlabel an_sp an_sn an_cp an_cn )
 set nlabel = ( $nlabel ap_t1 ap_t2 ap_ip ap_in ap_lp ap_ln ap_fp ap_fn ap_ap ap_an )

@@ -43,7 +43,7 @@ alter @vbgnn[acmag] = 0.5
 alter @vbgnn[acphase] = 180
 ac dec 40 100k 20g
 let out = v(bgnp)-v(bgnn)
-let in = v(foldp)-v(foldn)
+let in = v(xota.foldp)-v(xota.foldn)
 let gate = v(gnp)-v(gnn)
 let ibrk = i(vbgnp)-i(vbgnn)
 let hdb = db(in/gate)
@@ -57,7 +57,7 @@ alter @ibgnn[acmag] = 0.5
 alter @ibgnn[acphase] = 180
 ac dec 40 100k 20g
 let out2 = v(bgnp)-v(bgnn)
-let in2 = v(foldp)-v(foldn)
+let in2 = v(xota.foldp)-v(xota.foldn)
 let ibrk2 = i(vbgnp)-i(vbgnn)
 let out1 = ac3.out
 let in1 = ac3.in
@@ -84,7 +84,7 @@ alter @vbgpn[acmag] = 0.5
 alter @vbgpn[acphase] = 180
 ac dec 40 100k 20g
 let out = v(bgpp)-v(bgpn)
-let in = v(srcp)-v(srcn)
+let in = v(xota.srcp)-v(xota.srcn)
 let gate = v(gpp)-v(gpn)
 let ibrk = i(vbgpp)-i(vbgpn)
 let hdb = db(in/gate)
@@ -98,7 +98,7 @@ alter @ibgpn[acmag] = 0.5
 alter @ibgpn[acphase] = 180
 ac dec 40 100k 20g
 let out2 = v(bgpp)-v(bgpn)
-let in2 = v(srcp)-v(srcn)
+let in2 = v(xota.srcp)-v(xota.srcn)
 let ibrk2 = i(vbgpp)-i(vbgpn)
 let out1 = ac5.out
 let in1 = ac5.in
