@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/boost_sch.py} -400 -1000 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -900 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -870 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -840 0 0 {name=p3 lab=in_p}
