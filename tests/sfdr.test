@@ -94,6 +94,14 @@ test sfdr-1.4 {bin 31, second harmonic at -70 dBc above third at -80 dBc} -body 
     figures [coherent sfdr31_second.txt 31] sfdr_dbc
 } -match decibels -result 70.0
 
+test sfdr-1.8 {a spur in the bin above the fundamental} -body {
+    figures [coherent sfdr15_above.txt 15] sfdr_dbc
+} -match decibels -result 64.0
+
+test sfdr-1.9 {a spur in the bin below the fundamental} -body {
+    figures [coherent sfdr15_below.txt 15] sfdr_dbc
+} -match decibels -result 64.0
+
 test sfdr-1.5 {the nyquist bin counts whole and dc above the fundamental is left out} -body {
     figures [coherent sfdr15_nyquist.txt 15] sfdr_dbc
 } -match decibels -result 70.0

@@ -72,6 +72,12 @@ write_case sfdr31_third.txt [staircase [list {31 0.5 0.7} \
     [list 93 [dbc -70] 0.4] [list 62 [dbc -80] 2.5]]]
 write_case sfdr31_second.txt [staircase [list {31 0.5 0.7} \
     [list 62 [dbc -70] 0.4] [list 93 [dbc -80] 2.5]]]
+# spurs in the bins either side of the fundamental, each above a third
+# harmonic at -75 dBc
+write_case sfdr15_above.txt [staircase [list {15 0.5 0.3} \
+    [list 16 [dbc -64] 0.9] [list 45 [dbc -75] 2.0]]]
+write_case sfdr15_below.txt [staircase [list {15 0.5 0.3} \
+    [list 14 [dbc -64] 0.9] [list 45 [dbc -75] 2.0]]]
 write_case sfdr14.txt [staircase [list {14 0.5 0.3} [list 42 [dbc -66] 1.1]]]
 
 # a tone at bin N/2 is not split with an image, so its bin is twice that of
