@@ -5,7 +5,7 @@ CONFIG := signoff/samplehold.toml
 LEAVES := ota_main boost_an boost_ap cmfb_sc bias sampler clkgen
 OTA_PARTS := ota_main boost_an boost_ap cmfb_sc
 
-.PHONY: all sim test tcltest review clean
+.PHONY: all sim test tcltest review crossings clean
 
 all: $(LEAVES:%=build/spice/%.spice) build/spice/ota.spice
 
@@ -33,6 +33,19 @@ test: all tcltest
 review: all
 	signoff sim $(CONFIG) switches --corner tt
 	signoff sim $(CONFIG) stacks --corner tt
+
+CROSSING_CORNERS := ss_cold_bcs ff_hot_low ff_cold_wcs sf fs
+CROSSING_BENCHES := dcgain loop boost window switches clkgen_timing hold
+
+# each block's shortest bench once at every crossing, outside CI
+crossings: all
+	rm -f build/crossings.log
+	for corner in $(CROSSING_CORNERS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        signoff sim crossings/crossings.toml $$bench --corner $$corner >> build/crossings.log 2>&1 || exit 1; \
+	    done; \
+	done
+	cat build/crossings.log
 
 clean:
 	rm -rf build

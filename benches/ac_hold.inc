@@ -7,9 +7,9 @@ vp1 p1 0 0
 vp2 p2 0 {vdd}
 vrun run 0 {vdd}
 
-* inputs at 0.6 V through 200 ohm
-vinps vinps 0 0.6
-vinns vinns 0 0.6
+* inputs at the driver's common mode through 200 ohm
+vinps vinps 0 {drive_cm}
+vinns vinns 0 {drive_cm}
 rinp vinps vinp 200
 rinn vinns vinn 200
 

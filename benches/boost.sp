@@ -1,4 +1,5 @@
 boost: booster loop gains by double injection at the cascode gates
+.param drive_cm=0.6
 .include benches/ac_hold.inc
 .options reltol=1e-4
 

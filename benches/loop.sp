@@ -1,4 +1,5 @@
 loop: hold-phase loop gains by double injection, differential and common mode
+.param drive_cm=0.6
 .include benches/ac_hold.inc
 .options reltol=1e-4
 

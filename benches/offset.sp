@@ -6,6 +6,7 @@ offset: zero input, start-up and two held samples
 vp1 p1s 0 pulse(0 {vdd} 1n 100p 100p 23.9n 50n)
 vp2 p2s 0 pulse(0 {vdd} 26n 100p 100p 23.9n 50n)
 vrun runs 0 pwl(0 0 401n 0 401.1n {vdd})
+vpd pds 0 0
 vinp vinps 0 0.6
 vinn vinns 0 0.6
 

@@ -8,6 +8,7 @@ vp1 p1s 0 pulse(0 {vdd} 1n 100p 100p 23.9n 50n 10)
 vp2 p2s p2long pulse(0 {vdd} 26n 100p 100p 23.9n 50n 9)
 vp2long p2long 0 pwl(0 0 476n 0 476.1n {vdd} 676n {vdd} 676.1n 0)
 vrun runs 0 pwl(0 0 401n 0 401.1n {vdd})
+vpd pds 0 0
 
 * -0.5 V held at 425 ns, then +0.5 V sampled at 475.05 ns
 vinp vinps 0 pwl(0 0.35 437n 0.35 437.1n 0.85)

@@ -6,6 +6,7 @@ sfdr: 64 held samples of a 4.6875 MHz, 1 Vpp sine
 vp1 p1s 0 pulse(0 {vdd} 1n 100p 100p 23.9n 50n)
 vp2 p2s 0 pulse(0 {vdd} 26n 100p 100p 23.9n 50n)
 vrun runs 0 pwl(0 0 401n 0 401.1n {vdd})
+vpd pds 0 0
 
 * 15 cycles in 64 samples at 20 MHz, first sample at 425.05 ns
 vinp vinps 0 sin(0.6 0.25 4.6875meg 0 0 30)

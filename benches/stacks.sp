@@ -1,4 +1,5 @@
 stacks: vds - vdsat of every stack device at zero output and at the swing ends
+.param drive_cm=0.6
 .include benches/ac_hold.inc
 .options reltol=1e-4
 

@@ -2,7 +2,7 @@
 vdd vdd 0 pwl(0 0 100n {vdd})
 vss vss 0 0
 iref vdd iref pwl(0 0 100n 10u)
-vpd pd 0 0
+rpd pds pd 100
 
 * phases through 100 ohm, 100 ps edges
 rp1 p1s p1 100

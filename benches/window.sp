@@ -1,4 +1,5 @@
 window: booster unity-gain frequencies against beta f_u and the cascode source poles
+.param drive_cm=0.6
 .include benches/ac_hold.inc
 .options reltol=1e-4
 

@@ -1,0 +1,143 @@
+.include spice/samplehold.spice
+.include benches/supplies.inc
+.options method=gear reltol=1e-4
+
+* 20 MHz, P1 high 1.05 to 25.05 ns, P2 26.05 to 50.05 ns
+vp1 p1s 0 pulse(0 {vdd} 1n 100p 100p 23.9n 50n)
+vp2 p2s 0 pulse(0 {vdd} 26n 100p 100p 23.9n 50n)
+
+* run rises with P1 after eight periods, falls at 701 ns with pd raised half
+* a period later; pd is released at 1001 ns and run rises eight periods on
+vrun runs 0 pwl(0 0 401n 0 401.1n {vdd} 701n {vdd} 701.1n 0 1401n 0 1401.1n {vdd})
+vpd pds 0 pwl(0 0 726n 0 726.1n {vdd} 1001n {vdd} 1001.1n 0)
+
+* differential staircase around the driver's common mode, each level sampled
+* once from 425 ns and again from 1425 ns, -0.5 V held in between and after
+vinp vinps 0 pwl(0 {drive_cm+0.225} 437n {drive_cm+0.225} 437.1n {drive_cm-0.2} 487n {drive_cm-0.2}
++ 487.1n {drive_cm+0.125} 537n {drive_cm+0.125} 537.1n {drive_cm-0.075} 587n {drive_cm-0.075}
++ 587.1n {drive_cm+0.25} 637n {drive_cm+0.25} 637.1n {drive_cm-0.25}
++ 1387n {drive_cm-0.25} 1387.1n {drive_cm+0.225} 1437n {drive_cm+0.225} 1437.1n {drive_cm-0.2} 1487n {drive_cm-0.2}
++ 1487.1n {drive_cm+0.125} 1537n {drive_cm+0.125} 1537.1n {drive_cm-0.075} 1587n {drive_cm-0.075}
++ 1587.1n {drive_cm+0.25} 1637n {drive_cm+0.25} 1637.1n {drive_cm-0.25})
+vinn vinns 0 pwl(0 {drive_cm-0.225} 437n {drive_cm-0.225} 437.1n {drive_cm+0.2} 487n {drive_cm+0.2}
++ 487.1n {drive_cm-0.125} 537n {drive_cm-0.125} 537.1n {drive_cm+0.075} 587n {drive_cm+0.075}
++ 587.1n {drive_cm-0.25} 637n {drive_cm-0.25} 637.1n {drive_cm+0.25}
++ 1387n {drive_cm+0.25} 1387.1n {drive_cm-0.225} 1437n {drive_cm-0.225} 1437.1n {drive_cm+0.2} 1487n {drive_cm+0.2}
++ 1487.1n {drive_cm-0.125} 1537n {drive_cm-0.125} 1537.1n {drive_cm+0.075} 1587n {drive_cm+0.075}
++ 1587.1n {drive_cm+0.25} 1637n {drive_cm+0.25} 1637.1n {drive_cm-0.25})
+
+.control
+save v(voutp) v(voutn) i(vdd) v(vdd) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbias_cm) v(xdut.vcm_in) v(xdut.vcm_out) v(xdut.xp) v(xdut.xn) v(xdut.cmfb)
+
+* every node starts at zero, as the supplies ramp from zero
+tran 20p 2200n uic
+let vdiff = v(voutp)-v(voutn)
+let vcm = (v(voutp)+v(voutn))/2
+let xcm = (v(xdut.xp)+v(xdut.xn))/2
+
+* held value at the end of each hold against the sampled level, six samples
+* after start-up and six after power-down and re-enable
+let level = vector(6)
+let level[0] = 0.45
+let level[1] = -0.4
+let level[2] = 0.25
+let level[3] = -0.15
+let level[4] = 0.5
+let level[5] = -0.5
+let worst = 0
+let reenable_worst = 0
+let k = 0
+while k < 12
+  let tk = 449.5e-9 + k*50e-9 + floor(k/6)*700e-9
+  meas tran held find vdiff at=$&tk
+  let e = abs(held - level[k%6])
+  if e gt worst
+    let worst = e
+  end
+  if k ge 6 and e gt reenable_worst
+    let reenable_worst = e
+  end
+  let k = k + 1
+end
+let err_mv = worst*1000
+let reenable_err_mv = reenable_worst*1000
+echo err_mv = $&err_mv
+echo reenable_err_mv = $&reenable_err_mv
+
+* supply power over five periods after start-up, and while powered down
+meas tran idd avg i(vdd) from=450n to=700n
+let power_mw = -idd*v(vdd)[length(v(vdd))-1]*1000
+echo power_mw = $&power_mw
+meas tran idd_down avg i(vdd) from=900n to=1000n
+let down_ua = -idd_down*1e6
+echo down_ua = $&down_ua
+
+* operating point at the settled end
+meas tran vout_cm find vcm at=2199.5n
+meas tran vx_cm find xcm at=2199.5n
+meas tran cmfb find v(xdut.cmfb) at=2199.5n
+echo vout_cm = $&vout_cm
+echo vx_cm = $&vx_cm
+echo cmfb = $&cmfb
+
+* start-up from the supply ramp, and again from the release of pd: the last
+* hold end at which a bias net is 1 mV from its settled end value, or the
+* output common mode 2 mV (the held signal moves it by about 1 mV). A net
+* still off at 699.5 ns, or drifting over the last three hold ends, leaves
+* the figure at 5000 ns, above the limit.
+let hold_end = vector(44)*50e-9 + 49.5e-9
+let off = vector(44)*0
+let drift = 0
+set nodes = ( vbn vbnc vbp vbpc vbias_cm vcm_in vcm_out cmfb )
+foreach node $nodes
+  let wave_{$node} = v(xdut.$node)
+end
+let wave_output_cm = vcm
+let bands = vector(9)*0 + 1e-3
+let bands[8] = 2e-3
+let j = 0
+foreach node $nodes output_cm
+  let wave = wave_{$node}
+  let band = bands[j]
+  let j = j + 1
+  meas tran fin find wave at=2199.5n
+  let last = 0
+  let k = 0
+  while k < 44
+    let tk = hold_end[k]
+    meas tran now find wave at=$&tk
+    if abs(now - fin) gt band
+      let off[k] = 1
+      let last = tk
+    end
+    if k ge 41 and abs(now - fin) gt 0.25e-3
+      let drift = 1
+    end
+    let k = k + 1
+  end
+  let last_ns = last*1e9
+  echo last_off_{$node}_ns = $&last_ns
+end
+let startup = 0
+let reenable = 0
+let k = 0
+while k < 44
+  if off[k] gt 0 and hold_end[k] lt 700e-9
+    let startup = hold_end[k] + 50e-9 - 100e-9
+  end
+  if off[k] gt 0 and hold_end[k] gt 1000e-9
+    let reenable = hold_end[k] + 50e-9 - 1001e-9
+  end
+  let k = k + 1
+end
+let startup_ns = startup*1e9
+let reenable_ns = reenable*1e9
+if off[12] gt 0 or drift gt 0
+  let startup_ns = 5000
+end
+if drift gt 0
+  let reenable_ns = 5000
+end
+echo startup_ns = $&startup_ns
+echo reenable_ns = $&reenable_ns
+.endc
