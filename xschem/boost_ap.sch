@@ -148,16 +148,3 @@ C {lab_pin.sym} 420 320 0 1 {name=l86 lab=cmb}
 C {lab_pin.sym} 420 380 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 420 350 0 1 {name=l88 lab=vss}
 T {cmfb diode, 10 uA at balance} 380 395 0 0 0.2 0.2 {}
-C {capa.sym} 0 600 0 0 {name=Cw_out_p m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 570 0 0 {name=l89 lab=out_p}
-C {lab_pin.sym} 0 630 0 0 {name=l90 lab=vss}
-T {estimate, runs to the cascode gate} 20 645 0 0 0.2 0.2 {}
-C {capa.sym} 300 600 0 0 {name=Cw_out_n m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 570 0 0 {name=l91 lab=out_n}
-C {lab_pin.sym} 300 630 0 0 {name=l92 lab=vss}
-C {capa.sym} 600 600 0 0 {name=Cw_fp m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 570 0 0 {name=l93 lab=fp}
-C {lab_pin.sym} 600 630 0 0 {name=l94 lab=vss}
-C {capa.sym} 900 600 0 0 {name=Cw_fn m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 570 0 0 {name=l95 lab=fn}
-C {lab_pin.sym} 900 630 0 0 {name=l96 lab=vss}

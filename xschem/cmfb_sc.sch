@@ -96,7 +96,3 @@ C {lab_pin.sym} 1420 -330 0 1 {name=l53 lab=b1n}
 C {lab_pin.sym} 1380 -300 0 0 {name=l54 lab=c2}
 C {lab_pin.sym} 1420 -270 0 1 {name=l55 lab=cmfb}
 C {lab_pin.sym} 1420 -300 0 1 {name=l56 lab=vss}
-T {estimated wire load} 1800 -710 0 0 0.3 0.3 {}
-C {capa.sym} 1900 -600 0 0 {name=Cw_cmfb m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1900 -630 0 0 {name=l57 lab=cmfb}
-C {lab_pin.sym} 1900 -570 0 0 {name=l58 lab=vss}

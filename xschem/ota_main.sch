@@ -102,25 +102,3 @@ C {lab_pin.sym} 1580 -50 0 0 {name=l50 lab=cmfb}
 C {lab_pin.sym} 1620 -20 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1620 -50 0 1 {name=l52 lab=vss}
 T {matches M3C} 1660 -60 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 -510 0 0 0.3 0.3 {}
-C {capa.sym} 0 -400 0 0 {name=Cw_foldp m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 -430 0 0 {name=l53 lab=foldp}
-C {lab_pin.sym} 0 -370 0 0 {name=l54 lab=vss}
-C {capa.sym} 150 -400 0 0 {name=Cw_foldn m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 150 -430 0 0 {name=l55 lab=foldn}
-C {lab_pin.sym} 150 -370 0 0 {name=l56 lab=vss}
-C {capa.sym} 300 -400 0 0 {name=Cw_srcp m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 -430 0 0 {name=l57 lab=srcp}
-C {lab_pin.sym} 300 -370 0 0 {name=l58 lab=vss}
-C {capa.sym} 450 -400 0 0 {name=Cw_srcn m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 450 -430 0 0 {name=l59 lab=srcn}
-C {lab_pin.sym} 450 -370 0 0 {name=l60 lab=vss}
-C {capa.sym} 0 -200 0 0 {name=Cw_voutp m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 -230 0 0 {name=l61 lab=voutp}
-C {lab_pin.sym} 0 -170 0 0 {name=l62 lab=vss}
-C {capa.sym} 150 -200 0 0 {name=Cw_voutn m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 150 -230 0 0 {name=l63 lab=voutn}
-C {lab_pin.sym} 150 -170 0 0 {name=l64 lab=vss}
-C {capa.sym} 300 -200 0 0 {name=Cw_vtail m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 -230 0 0 {name=l65 lab=vtail}
-C {lab_pin.sym} 300 -170 0 0 {name=l66 lab=vss}
