@@ -5,9 +5,9 @@ CONFIG := signoff/samplehold.toml
 LEAVES := ota_main boost_an boost_ap cmfb_sc bias sampler clkgen
 OTA_PARTS := ota_main boost_an boost_ap cmfb_sc
 
-.PHONY: all sim test tcltest review clean
+.PHONY: all sim test tcltest review clean layout plot
 
-all: $(LEAVES:%=build/spice/%.spice) build/spice/ota.spice
+all: $(LEAVES:%=build/spice/%.spice) build/spice/ota.spice build/gds/ota.gds
 
 build/spice/%.spice: xschem/%.sch | build/spice
 	$(XSCHEM) -o build/spice -N $*.spice $<
@@ -19,6 +19,17 @@ build/spice/ota.spice: $(OTA_PARTS:%=build/spice/%.spice) spice/ota.spice
 
 build/spice:
 	mkdir -p $@
+
+# the drawn ota, from Magic with the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/gds/ota.gds
+
+build/gds/ota.gds: layout/ota.tcl
+	mkdir -p build/gds
+	$(MAGIC) layout/ota.tcl > build/gds/ota.log 2>&1 </dev/null
+	@grep '^ota:' build/gds/ota.log
+	@test -s $@ || { echo "$@: not written, see build/gds/ota.log"; exit 1; }
 
 sim: all
 	signoff sim $(CONFIG) hold --corner tt

@@ -1,0 +1,568 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# sizes and terminals: name model w l ng drain gate source
+set devices {
+    M0      pmos 300  0.5  30  vtail     vbp      vdd
+    M1      pmos 60   0.13 6   foldn     xp       vtail
+    M2      pmos 60   0.13 6   foldp     xn       vtail
+    M3      nmos 116  1    29  foldp     vbn      vss
+    M4      nmos 116  1    29  foldn     vbn      vss
+    M3C     nmos 16   1    4   foldp     cmfb     vss
+    M4C     nmos 16   1    4   foldn     cmfb     vss
+    M5      nmos 72   0.5  8   voutp     gnp      foldp
+    M6      nmos 72   0.5  8   voutn     gnn      foldn
+    M7      pmos 144  0.2  12  voutp     gpp      srcp
+    M8      pmos 144  0.2  12  voutn     gpn      srcn
+    M9      pmos 180  0.5  18  srcp      vbp      vdd
+    M10     pmos 180  0.5  18  srcn      vbp      vdd
+    an.MT1  pmos 50   0.5  10  an.t1     vbp      vdd
+    an.MT2  pmos 80   0.2  10  an.tail   vbpc     an.t1
+    an.MIp  pmos 24   0.2  4   an.fp     foldp    an.tail
+    an.MIn  pmos 24   0.2  4   an.fn     foldn    an.tail
+    an.MSp  nmos 14.8 1    4   an.fp     vbn      vss
+    an.MSn  nmos 14.8 1    4   an.fn     vbn      vss
+    an.MCp  nmos 12   0.25 2   an_outp   vbnc     an.fp
+    an.MCn  nmos 12   0.25 2   an_outn   vbnc     an.fn
+    an.MLp  pmos 24   0.2  4   an_outp   vbpc     an.up
+    an.MLn  pmos 24   0.2  4   an_outn   vbpc     an.un
+    an.MFp  pmos 4    0.5  1   an.up     vbp      vdd
+    an.MFn  pmos 4    0.5  1   an.un     vbp      vdd
+    an.MAp  pmos 7.2  0.5  2   an.up     an.cmb   vdd
+    an.MAn  pmos 7.2  0.5  2   an.un     an.cmb   vdd
+    an.MKp  nmos 4    1    1   an.cmtp   vbn      vss
+    an.MKn  nmos 4    1    1   an.cmtn   vbn      vss
+    an.MEp  nmos 4    0.5  1   an.cma    gnp      an.cmtp
+    an.MRp  nmos 4    0.5  1   an.cmb    vbnc     an.cmtp
+    an.MRn  nmos 4    0.5  1   an.cmb    vbnc     an.cmtn
+    an.MEn  nmos 4    0.5  1   an.cma    gnn      an.cmtn
+    an.MDa  pmos 10   0.5  2   an.cma    an.cma   vdd
+    an.MDb  pmos 10   0.5  2   an.cmb    an.cmb   vdd
+    ap.MT1  nmos 16   1    4   ap.t1     vbn      vss
+    ap.MT2  nmos 32   0.5  4   ap.tail   vbnc     ap.t1
+    ap.MIp  nmos 16   0.2  4   ap.fp     srcp     ap.tail
+    ap.MIn  nmos 16   0.2  4   ap.fn     srcn     ap.tail
+    ap.MSp  pmos 32   0.5  4   ap.fp     vbp      vdd
+    ap.MSn  pmos 32   0.5  4   ap.fn     vbp      vdd
+    ap.MCp  pmos 9.6  0.2  2   ap_outp   vbpc     ap.fp
+    ap.MCn  pmos 9.6  0.2  2   ap_outn   vbpc     ap.fn
+    ap.MLp  nmos 9.6  0.5  2   ap_outp   vbnc     ap.up
+    ap.MLn  nmos 9.6  0.5  2   ap_outn   vbnc     ap.un
+    ap.MFp  nmos 1.6  1    1   ap.up     vbn      vss
+    ap.MFn  nmos 1.6  1    1   ap.un     vbn      vss
+    ap.MAp  nmos 4.16 1    2   ap.up     ap.cmb   vss
+    ap.MAn  nmos 4.16 1    2   ap.un     ap.cmb   vss
+    ap.MKp  pmos 10   0.5  2   ap.cmtp   vbp      vdd
+    ap.MKn  pmos 10   0.5  2   ap.cmtn   vbp      vdd
+    ap.MEp  pmos 16   0.5  2   ap.cma    gpp      ap.cmtp
+    ap.MRp  pmos 16   0.5  2   ap.cmb    vbpc     ap.cmtp
+    ap.MRn  pmos 16   0.5  2   ap.cmb    vbpc     ap.cmtn
+    ap.MEn  pmos 16   0.5  2   ap.cma    gpn      ap.cmtn
+    ap.MDa  nmos 4    1    1   ap.cma    ap.cma   vss
+    ap.MDb  nmos 4    1    1   ap.cmb    ap.cmb   vss
+    cm.MS1P nmos 0.5  0.13 1   voutp     c2       cm.t1p
+    cm.MR1P nmos 0.5  0.13 1   vcm_out   c1       cm.t1p
+    cm.MR1N nmos 0.5  0.13 1   vcm_out   c1       cm.t1n
+    cm.MS1N nmos 0.5  0.13 1   voutn     c2       cm.t1n
+    cm.MS2P nmos 0.5  0.13 1   cmfb_out  c2       cm.b1p
+    cm.MR2P nmos 0.5  0.13 1   vbias_cm  c1       cm.b1p
+    cm.MR2N nmos 0.5  0.13 1   vbias_cm  c1       cm.b1n
+    cm.MS2N nmos 0.5  0.13 1   cmfb_out  c2       cm.b1n
+    cm.MS1PP pmos 1   0.13 1   voutp     c2_b     cm.t1p
+    cm.MR1PP pmos 1   0.13 1   vcm_out   c1_b     cm.t1p
+    cm.MR1NP pmos 1   0.13 1   vcm_out   c1_b     cm.t1n
+    cm.MS1NP pmos 1   0.13 1   voutn     c2_b     cm.t1n
+}
+
+# cap_cmim units: name w l top bottom, drawn left to right in one row
+set capacitors {
+    cm.C1P 6.3 6.3 cm.t1p  cm.b1p
+    cm.C2P 6.3 6.3 voutp   cmfb_out
+    cm.C2N 6.3 6.3 voutn   cmfb_out
+    cm.C1N 6.3 6.3 cm.t1n  cm.b1n
+}
+
+# trunks in this order from the left, each booster output beside the gates it drives
+set ports {vdd vss xp xn voutp voutn an_outp gnp an_outn gnn ap_outp gpp ap_outn gpn
+    cmfb_out cmfb vcm_out vbias_cm vbn vbnc vbp vbpc c1 c1_b c2 c2_b}
+
+# gates strapped below their row rather than above
+set bottom_gates {M6 M8 an.MRp an.MRn ap.MRp ap.MRn an.MIn ap.MIn}
+
+# bodies other than the row's well, each drawn as a well of its own with a tie beside the device
+array set body {M7 srcp M8 srcn}
+
+foreach {name model w l ng d g s} $devices {
+    set dev($name) [list $model $w $l $ng $d $g $s]
+}
+
+proc fingers {name} {
+    lrepeat [lindex $::dev($name) 3] $name
+}
+
+# a b b a, repeated; a matched pair sharing one diffusion is then also common centroid
+proc abba {a b} {
+    set out {}
+    set n [lindex $::dev($a) 3]
+    for {set i 0} {$i < $n} {incr i} {
+        if {$i % 2 == 0} {lappend out $a $b} else {lappend out $b $a}
+    }
+    return $out
+}
+
+proc half {list part} {
+    set n [expr {[llength $list] / 2}]
+    if {$part == 0} {lrange $list 0 [expr {$n - 1}]} else {lrange $list $n end}
+}
+
+# rows from the bottom: name well fingers ("|" breaks the diffusion, "dummy" copies its neighbour)
+set M1M2a [concat dummy [lrepeat [expr {[lindex $dev(M1) 3] / 2}] M1] [lrepeat [expr {[lindex $dev(M2) 3] / 2}] M2] dummy]
+set M1M2b [concat dummy [lrepeat [expr {[lindex $dev(M2) 3] / 2}] M2] [lrepeat [expr {[lindex $dev(M1) 3] / 2}] M1] dummy]
+set rows [list \
+    fold_a  vss [half [abba M3 M4] 0] \
+    fold_b  vss [concat [half [abba M3 M4] 1] | [abba M3C M4C]] \
+    ncas    vss [concat [abba M5 M6] | [abba an.MSp an.MSn] | [abba an.MCp an.MCn] | \
+                    [abba an.MKp an.MKn] | [abba an.MEp an.MRp] | [abba an.MEn an.MRn]] \
+    an_p    vdd [concat [abba an.MIp an.MIn] | [fingers an.MT2] | [fingers an.MT1] | \
+                    [abba an.MLp an.MLn] | [abba an.MFp an.MFn] [abba an.MAp an.MAn] | \
+                    [fingers an.MDa] [fingers an.MDb]] \
+    ap_n    vss [concat [abba ap.MIp ap.MIn] | [fingers ap.MT2] | [fingers ap.MT1] | \
+                    [abba ap.MLp ap.MLn] | [abba ap.MFp ap.MFn] [abba ap.MAp ap.MAn] | \
+                    [fingers ap.MDa] [fingers ap.MDb] | \
+                    cm.MS1P cm.MR1P cm.MR1N cm.MS1N | cm.MS2P cm.MR2P cm.MR2N cm.MS2N] \
+    pcas    vdd [concat [abba M7 M8] | [abba ap.MSp ap.MSn] | [abba ap.MCp ap.MCn] | \
+                    [abba ap.MKp ap.MKn] | [abba ap.MEp ap.MRp] | [abba ap.MEn ap.MRn] | \
+                    cm.MS1PP cm.MR1PP cm.MR1NP cm.MS1NP] \
+    psrc    vdd [concat [abba M9 M10] [fingers M0]] \
+    pair_a  vtail $M1M2a \
+    pair_b  vtail $M1M2b \
+]
+lappend bottom_gates cm.MR1P cm.MR1N cm.MR2P cm.MR2N cm.MR1PP cm.MR1NP
+
+# drawing helpers, in um on the 5 nm grid
+proc snap {v} {expr {round($v * 200) / 200.0}}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [snap [expr {min($x0,$x1)}]]um [snap [expr {min($y0,$y1)}]]um \
+        [snap [expr {max($x0,$x1)}]]um [snap [expr {max($y0,$y1)}]]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# via stack between two metal levels (1 to 5), with pads large enough for the area rules
+proc vias {x y from to} {
+    for {set m $from} {$m < $to} {incr m} {
+        set pad [expr {($m == $from) ? 0.3 : 0.4}]
+        square metal$m $x $y $pad
+        square via$m $x $y 0.2
+        square metal[expr {$m + 1}] $x $y [expr {($m + 1 == $to) ? 0.3 : 0.4}]
+    }
+}
+
+proc info_of {name field} {
+    lindex $::dev($name) [lsearch {model w l ng d g s} $field]
+}
+
+proc finger_width {name} {expr {[info_of $name w] / [info_of $name ng]}}
+
+# splitting a row into diffusions
+proc kind {f} {list [info_of $f model] [finger_width $f] [info_of $f l]}
+
+# strip nets of one diffusion, or "" where two fingers share no terminal
+proc strips {segment} {
+    set real {}
+    foreach f $segment {if {$f ne "dummy"} {lappend real $f}}
+    foreach first {d s} {
+        set f0 [lindex $real 0]
+        set other [expr {$first eq "d" ? "s" : "d"}]
+        set out [list [info_of $f0 $first] [info_of $f0 $other]]
+        set ok 1
+        foreach f [lrange $real 1 end] {
+            set left [lindex $out end]
+            if {[info_of $f d] eq $left} {
+                lappend out [info_of $f s]
+            } elseif {[info_of $f s] eq $left} {
+                lappend out [info_of $f d]
+            } else {set ok 0; break}
+        }
+        if {$ok} break
+    }
+    if {!$ok} {return ""}
+    set lead {}
+    set trail {}
+    foreach f $segment {if {$f eq "dummy"} {lappend lead [lindex $out 0]} else break}
+    foreach f [lreverse $segment] {if {$f eq "dummy"} {lappend trail [lindex $out end]} else break}
+    concat $lead $out $trail
+}
+
+proc split_row {fingers breaks} {
+    set segments {}
+    set current {}
+    set index 0
+    foreach f $fingers {
+        if {$f eq "|"} {
+            if {[llength $current]} {lappend segments $current}
+            set current {}
+            continue
+        }
+        set real [lsearch -all -inline -not $current dummy]
+        if {[llength $real] && $f ne "dummy" &&
+            ([lsearch $breaks $index] >= 0 || [kind $f] ne [kind [lindex $real 0]] ||
+             [strips [concat $current $f]] eq "")} {
+            lappend segments $current
+            set current {}
+        }
+        lappend current $f
+        incr index
+    }
+    if {[llength $current]} {lappend segments $current}
+    return $segments
+}
+
+# gate straps: runs of neighbouring fingers with one gate net on one side
+proc gate_side {f} {expr {[lsearch $::bottom_gates $f] >= 0 ? "bottom" : "top"}}
+
+proc runs {segments} {
+    set runs {}
+    set index 0
+    set seg 0
+    set last(top) ""
+    set last(bottom) ""
+    foreach segment $segments {
+        foreach f $segment {
+            if {$f ne "dummy"} {
+                set side [gate_side $f]
+                set net [info_of $f g]
+                if {$last($side) ne "" && [lindex $runs $last($side) 1] eq $net} {
+                    set members [lindex $runs $last($side) 3]
+                    lset runs $last($side) 3 [lappend members [list $seg $index]]
+                } else {
+                    set last($side) [llength $runs]
+                    lappend runs [list $side $net $index [list [list $seg $index]]]
+                }
+            }
+            incr index
+        }
+        incr seg
+    }
+    return $runs
+}
+
+# each run is strapped to a stub in the gap before its first diffusion or after its last
+proc stubs {segments runs} {
+    set placed {}
+    foreach run $runs {
+        lassign $run side net start members
+        set first_seg [lindex $members 0 0]
+        set last_seg [lindex $members end 0]
+        set before 0
+        set after 0
+        foreach other $runs {
+            if {[lindex $other 0] ne $side || $other eq $run} continue
+            foreach m [lindex $other 3] {
+                if {[lindex $m 0] == $first_seg && [lindex $m 1] < $start} {set before 1}
+                if {[lindex $m 0] == $last_seg && [lindex $m 1] > [lindex $members end 1]} {set after 1}
+            }
+        }
+        if {!$before} {
+            lappend placed [list $first_seg left $side $net $members]
+        } elseif {!$after} {
+            lappend placed [list [expr {$last_seg + 1}] right $side $net $members]
+        } else {
+            return [list break $start]
+        }
+    }
+    return [list ok $placed]
+}
+
+proc plan_row {fingers} {
+    set breaks {}
+    for {set i 0} {$i < 20} {incr i} {
+        set segments [split_row $fingers $breaks]
+        lassign [stubs $segments [runs $segments]] status result
+        if {$status eq "ok"} {return [list $segments $result]}
+        lappend breaks $result
+    }
+    error "no strap plan for row $fingers"
+}
+
+# generated devices, one cell per diffusion
+proc device_cell {segment} {
+    set f [lindex [lsearch -all -inline -not $segment dummy] 0]
+    lassign [kind $f] model w l
+    set key "$model $w $l [llength $segment]"
+    if {![info exists ::cells($key)]} {
+        set cell [magic::gencell_makecell sg13g2::sg13_lv_$model w $w l $l nf [llength $segment] m 1 \
+            guard 0 topc 1 botc 1 conn_gates 0 viagate 0 viasrc 100 viadrn 100 full_metal 1 doports 1]
+        load $cell
+        if {[llength $segment] == 1} {set labels {D S G}} else {set labels {D0 S1 G0}}
+        set at {}
+        foreach label $labels {
+            findlabel $label
+            lappend at [lindex [box values] 0] [lindex [box values] 1]
+        }
+        load ota
+        lassign $at x0 - x1 - - yp
+        set ::cells($key) [list $cell $x0 [expr {$x1 - $x0}] [expr {abs($yp)}] [expr {$w / 2.0}]]
+    }
+    return $::cells($key)
+}
+
+# strap centre above the row centre, clear of every gate contact
+proc strap_offset {segments} {
+    set ys 0
+    foreach segment $segments {set ys [expr {max($ys, [lindex [device_cell $segment] 3] + 0.8)}]}
+    return $ys
+}
+
+# one row of diffusions along y = yc, its tie strip below and its band of tracks above
+proc draw_row {name well fingers x0 yc} {
+    lassign [plan_row $fingers] segments stubs
+    set nseg [llength $segments]
+    for {set g 0} {$g <= $nseg} {incr g} {set count($g) 0}
+    foreach stub $stubs {incr count([lindex $stub 0])}
+
+    set ys [strap_offset $segments]
+    set wells {}
+    foreach segment $segments {set half($segment) [lindex [device_cell $segment] 4]}
+
+    # diffusions and their strip x positions
+    set island {}
+    foreach segment $segments {
+        set f [lindex [lsearch -all -inline -not $segment dummy] 0]
+        lappend island [expr {[info exists ::body($f)] ? $::body($f) : ""}]
+    }
+    lappend island ""
+    set x $x0
+    set conn {}
+    set fx {}
+    for {set i 0} {$i < $nseg} {incr i} {
+        set gx($i) $x
+        set x [expr {$x + ($count($i) ? 0.3 + 0.6 * $count($i) : 0.5)}]
+        if {[lindex $island $i] ne "" || ($i > 0 && [lindex $island [expr {$i - 1}]] ne "")} {
+            set x [expr {$x + 2.3}]
+        }
+        set segment [lindex $segments $i]
+        lassign [device_cell $segment] cell sx0 sp yp hw
+        set n [llength $segment]
+        set cx [expr {$x - $sx0 + 0.15}]
+        box 0 0 0 0
+        getcell $cell child 0 0 parent ${cx}um ${yc}um
+        set nets [strips $segment]
+        for {set k 0} {$k <= $n} {incr k} {
+            lappend conn [list [lindex $nets $k] [expr {$cx + $sx0 + $k * $sp}] strip [expr {$yc + $hw - 0.3}]]
+        }
+        for {set k 0} {$k < $n} {incr k} {
+            set f [lindex $segment $k]
+            set x_f [expr {$cx + $sx0 + ($k + 0.5) * $sp}]
+            lappend fx $f $x_f $yp
+            foreach side {1 -1} {
+                rect metal1 [expr {$x_f - 0.1}] [expr {$yc + $side * ($yp - 0.08)}] \
+                    [expr {$x_f + 0.1}] [expr {$yc + $side * ($yp + 0.4)}]
+            }
+            if {$f eq "dummy"} {
+                set sx [expr {$cx + $sx0 + ($k == 0 ? 0 : $n * $sp)}]
+                rect metal1 [expr {$sx - 0.1}] [expr {$yc + $hw - 0.3}] [expr {$sx + 0.1}] [expr {$yc + $yp + 0.08}]
+                rect metal1 [expr {$sx - 0.1}] [expr {$yc + $yp - 0.08}] $x_f [expr {$yc + $yp + 0.08}]
+            }
+        }
+        set xl [expr {$cx + $sx0 - 0.15}]
+        set x [expr {$cx + $sx0 + $n * $sp + 0.15}]
+        set net [lindex $island $i]
+        if {$net ne ""} {
+            set xt [expr {$xl - 0.68}]
+            rect nsd [expr {$xt - 0.18}] [expr {$yc - $hw}] [expr {$xt + 0.18}] [expr {$yc + $hw}]
+            rect nsc [expr {$xt - 0.08}] [expr {$yc - $hw + 0.1}] [expr {$xt + 0.08}] [expr {$yc + $hw - 0.1}]
+            rect metal1 [expr {$xt - 0.1}] [expr {$yc - $hw + 0.05}] [expr {$xt + 0.1}] [expr {$yc + $hw - 0.05}]
+            vias $xt $yc 1 2
+            lappend conn [list $net $xt strip $yc]
+            lappend wells [expr {$xl - 1.26}] [expr {$x + 0.4}] $hw
+        }
+    }
+    set gx($nseg) $x
+    set x1 [expr {$x + ($count($nseg) ? 0.3 + 0.6 * $count($nseg) : 0.5)}]
+
+    # gate jogs, straps and stubs
+    foreach g [array names count] {set used($g) 0}
+    foreach stub $stubs {
+        lassign $stub g end side net members
+        set sign [expr {$side eq "top" ? 1 : -1}]
+        set sx [expr {$gx($g) + 0.45 + 0.6 * $used($g)}]
+        incr used($g)
+        set xs [list $sx]
+        foreach m $members {
+            set x_f [lindex $fx [expr {3 * [lindex $m 1] + 1}]]
+            set yp [lindex $fx [expr {3 * [lindex $m 1] + 2}]]
+            lappend xs $x_f
+            rect metal1 [expr {$x_f - 0.1}] [expr {$yc + $sign * ($yp - 0.08)}] \
+                [expr {$x_f + 0.1}] [expr {$yc + $sign * ($ys + 0.1)}]
+        }
+        rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$yc + $sign * $ys - 0.1}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$yc + $sign * $ys + 0.1}]
+        vias $sx [expr {$yc + $sign * $ys}] 1 2
+        lappend conn [list $net $sx stub [expr {$yc + $sign * $ys}]]
+    }
+
+    # tie strip and well
+    set yt [expr {$yc - $ys - 0.6}]
+    if {$well eq "vss"} {
+        rect psd $x0 [expr {$yt - 0.22}] $x1 [expr {$yt + 0.22}]
+        rect psc [expr {$x0 + 0.1}] [expr {$yt - 0.15}] [expr {$x1 - 0.1}] [expr {$yt + 0.15}]
+        rect metal1 [expr {$x0 + 0.05}] [expr {$yt - 0.2}] [expr {$x1 - 0.05}] [expr {$yt + 0.2}]
+    } else {
+        rect nsd $x0 [expr {$yt - 0.22}] $x1 [expr {$yt + 0.22}]
+        rect nsc [expr {$x0 + 0.1}] [expr {$yt - 0.15}] [expr {$x1 - 0.1}] [expr {$yt + 0.15}]
+        rect metal1 [expr {$x0 + 0.05}] [expr {$yt - 0.2}] [expr {$x1 - 0.05}] [expr {$yt + 0.2}]
+        set hmax [tcl::mathfunc::max {*}[lmap segment $segments {set half($segment)}]]
+        rect nwell [expr {$x0 - 0.4}] [expr {$yt - 0.6}] [expr {$x1 + 0.4}] [expr {$yc + $hmax + 0.4}]
+        foreach {xa xb hw} $wells {
+            rect nwell [expr {$xa - 0.62}] [expr {$yc - $hw - 1.02}] [expr {$xb + 0.62}] [expr {$yc + $hmax + 0.4}]
+            erase nwell
+        }
+        foreach {xa xb hw} $wells {
+            rect nwell $xa [expr {$yc - $hw - 0.4}] $xb [expr {$yc + $hw + 0.4}]
+        }
+    }
+    lappend ::ties $well $x1 $yt
+
+    # band: one track a net, reached by a vertical on metal2 from each strip and stub
+    set ty [expr {$yc + $ys + 0.8}]
+    set order {}
+    foreach c $conn {if {[lsearch $order [lindex $c 0]] < 0} {lappend order [lindex $c 0]}}
+    foreach net $order {
+        set h [expr {$net in {vdd vss} ? 0.6 : 0.3}]
+        set ty [expr {$ty + $h / 2.0}]
+        set xs {}
+        foreach c $conn {
+            lassign $c n x kind y
+            if {$n ne $net} continue
+            lappend xs $x
+            rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$ty + 0.15}]
+            vias $x $ty 2 3
+        }
+        lappend ::bands $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ty $h
+        set ty [expr {$ty + $h / 2.0 + 0.3}]
+    }
+    return [list $x1 $yt [expr {$ty - 0.3}] $ys]
+}
+
+
+# trunks: every port, and every net met in more than one band
+proc row_nets {fingers} {
+    lassign [plan_row $fingers] segments stubs
+    set nets {}
+    foreach segment $segments {lappend nets {*}[strips $segment]}
+    foreach stub $stubs {lappend nets [lindex $stub 3]}
+    lsort -unique $nets
+}
+
+set trunk_nets $ports
+foreach {name well fingers} $rows {
+    foreach net [concat [row_nets $fingers] $well] {incr seen($net)}
+}
+foreach {name w l top bottom} $capacitors {incr seen($top); incr seen($bottom)}
+foreach net [lsort [array names seen]] {
+    if {$seen($net) > 1 && [lsearch $trunk_nets $net] < 0} {lappend trunk_nets $net}
+}
+set x 1.0
+foreach net $trunk_nets {
+    set width [expr {$net in {vdd vss} ? 1.5 : 0.3}]
+    set trunk($net) [expr {$x + $width / 2.0}]
+    set trunk_width($net) $width
+    set x [expr {$x + $width + 0.5}]
+}
+
+# rows from the bottom, right of the trunk channel
+cellname create ota
+load ota
+set ties {}
+set bands {}
+set x0 [expr {$x + 1.5}]
+set top 0
+foreach {name well fingers} $rows {
+    set ys [strap_offset [lindex [plan_row $fingers] 0]]
+    set gap [expr {$name eq "pair_b" ? 3.0 : 1.6}]
+    lassign [draw_row $name $well $fingers $x0 [expr {$top + $gap + $ys}]] x1 yt top
+    set row($name) [list $x1 $yt $top $ys]
+}
+
+# tie ring around the input pair, on its own well at vtail
+lassign $row(pair_a) x1 ya
+lassign $row(pair_b) - yb - ys
+set xl [expr {$x0 - 0.5}]
+set xr [expr {$x1 + 0.5}]
+set yr [expr {$yb + 0.6 + 2 * $ys + 0.6}]
+foreach {a b c d} [list $xl $ya $xl $yr  $xr $ya $xr $yr  $xl $ya $xr $ya  $xl $yr $xr $yr] {
+    rect nsd [expr {$a - 0.22}] [expr {$b - 0.22}] [expr {$c + 0.22}] [expr {$d + 0.22}]
+    rect nsc [expr {$a - 0.15}] [expr {$b - 0.15}] [expr {$c + 0.15}] [expr {$d + 0.15}]
+    rect metal1 [expr {$a - 0.2}] [expr {$b - 0.2}] [expr {$c + 0.2}] [expr {$d + 0.2}]
+}
+rect nwell [expr {$xl - 0.6}] [expr {$ya - 0.6}] [expr {$xr + 0.6}] [expr {$yr + 0.6}]
+
+# C1 and C2 of both sides in one row of cap_cmim, each plate brought up to the band above
+set cy [expr {$top + 3.0 + 3.75}]
+set cx [expr {$x0 + 3.75}]
+set capband [expr {$cy + 3.75 + 3.5}]
+set conn {}
+foreach {name w l top_net bottom_net} $capacitors {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
+    load ota
+    box 0 0 0 0
+    getcell $cell child 0 0 parent ${cx}um ${cy}um
+    set hw [expr {$w / 2.0 + 0.6}]
+    set hl [expr {$l / 2.0 + 0.6}]
+    lappend conn [list $bottom_net [expr {$cx - $hw + 0.5}] metal5 [expr {$cy + $hl - 0.5}]]
+    rect metal6 [expr {$cx + 0.4}] $cy [expr {$cx + 2.4}] [expr {$cy + $hl + 2.6}]
+    square via5 [expr {$cx + 1.4}] [expr {$cy + $hl + 1.8}] 0.62
+    square metal5 [expr {$cx + 1.4}] [expr {$cy + $hl + 1.8}] 1.0
+    lappend conn [list $top_net [expr {$cx + 1.4}] metal5 [expr {$cy + $hl + 1.8}]]
+    set cx [expr {$cx + 2 * $hw + 1.5}]
+}
+set ty $capband
+foreach net [lsort -unique [lmap c $conn {lindex $c 0}]] {
+    set xs {}
+    foreach c $conn {
+        lassign $c n x layer y
+        if {$n ne $net} continue
+        lappend xs $x
+        rect metal5 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$ty + 0.3}]
+        vias $x $ty 3 5
+    }
+    lappend bands $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ty 0.3
+    set ty [expr {$ty + 0.6}]
+}
+set top $ty
+
+# tracks out to the trunks, trunks on metal4, tie strips joined on metal1
+foreach {net xa xb ty h} $bands {
+    if {[info exists trunk($net)]} {
+        set xa [expr {min($xa, $trunk($net))}]
+        vias $trunk($net) $ty 3 4
+        lappend reach($net) $ty
+    }
+    rect metal3 [expr {$xa - 0.15}] [expr {$ty - $h / 2.0}] [expr {$xb + 0.15}] [expr {$ty + $h / 2.0}]
+}
+foreach {net x1 yt} $ties {
+    rect metal1 $trunk($net) [expr {$yt - 0.2}] $x1 [expr {$yt + 0.2}]
+    vias $trunk($net) $yt 1 4
+    lappend reach($net) $yt
+}
+foreach net $trunk_nets {
+    set ya [tcl::mathfunc::min {*}$reach($net)]
+    set yb [tcl::mathfunc::max {*}$reach($net)]
+    set h [expr {$trunk_width($net) / 2.0}]
+    rect metal4 [expr {$trunk($net) - $h}] [expr {$ya - 0.2}] [expr {$trunk($net) + $h}] [expr {$yb + 1.0}]
+    if {$net in $ports} {
+        square metal4 $trunk($net) [expr {$yb + 0.8}] 0.3
+        label $net c metal4
+    }
+}
+
+select top cell
+puts "ota: [box width] x [box height] um"
+file mkdir [file join $root build gds]
+gds write [file join $root build gds ota.gds]
+quit -noprompt
