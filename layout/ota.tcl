@@ -418,9 +418,13 @@ proc draw_row {name well fingers x0 yc} {
         rect metal1 [expr {$x0 + 0.05}] [expr {$yt - 0.2}] [expr {$x1 - 0.05}] [expr {$yt + 0.2}]
         set hmax [tcl::mathfunc::max {*}[lmap segment $segments {set half($segment)}]]
         rect nwell [expr {$x0 - 0.4}] [expr {$yt - 0.6}] [expr {$x1 + 0.4}] [expr {$yc + $hmax + 0.4}]
+        set last [expr {$x0 - 0.5}]
         foreach {xa xb hw} $wells {
-            rect nwell [expr {$xa - 0.62}] [expr {$yc - $hw - 1.02}] [expr {$xb + 0.62}] [expr {$yc + $hmax + 0.4}]
+            set ea [expr {$xa - 0.62 < $last + 0.7 ? $last : $xa - 0.62}]
+            set eb [expr {$xb + 0.62 > $x1 - 0.4 ? $x1 + 0.5 : $xb + 0.62}]
+            rect nwell $ea [expr {$yc - $hw - 1.02}] $eb [expr {$yc + $hmax + 0.5}]
             erase nwell
+            set last $eb
         }
         foreach {xa xb hw} $wells {
             rect nwell $xa [expr {$yc - $hw - 0.4}] $xb [expr {$yc + $hw + 0.4}]
