@@ -31,6 +31,12 @@ build/gds/ota.gds: layout/ota.tcl
 	@grep '^ota:' build/gds/ota.log
 	@test -s $@ || { echo "$@: not written, see build/gds/ota.log"; exit 1; }
 
+plot: doc/ota_layout.png
+
+doc/ota_layout.png: build/gds/ota.gds layout/plot.tcl
+	$(MAGIC) layout/plot.tcl > build/gds/plot.log 2>&1 </dev/null
+	@grep '^wrote' build/gds/plot.log
+
 sim: all
 	signoff sim $(CONFIG) hold --corner tt
 	signoff sim $(CONFIG) settle --corner tt

@@ -81,7 +81,7 @@ set capacitors {
     cm.C1N 6.3 6.3 cm.t1n  cm.b1n
 }
 
-# trunks in this order from the left, each booster output beside the gates it drives
+# trunks in this order from the left
 set ports {vdd vss xp xn voutp voutn an_outp gnp an_outn gnn ap_outp gpp ap_outn gpn
     cmfb_out cmfb vcm_out vbias_cm vbn vbnc vbp vbpc c1 c1_b c2 c2_b}
 
@@ -454,7 +454,8 @@ proc draw_row {name well fingers x0 yc} {
 }
 
 
-# trunks: every port, and every net met in more than one band
+# trunks: every port, and every net met in more than one band; each booster output
+# and the gates it drives end side by side at the same height, where they are labelled
 proc row_nets {fingers} {
     lassign [plan_row $fingers] segments stubs
     set nets {}
@@ -553,6 +554,11 @@ foreach {net x1 yt} $ties {
     rect metal1 $trunk($net) [expr {$yt - 0.2}] $x1 [expr {$yt + 0.2}]
     vias $trunk($net) $yt 1 4
     lappend reach($net) $yt
+}
+foreach {a b} {an_outp gnp an_outn gnn ap_outp gpp ap_outn gpn cmfb_out cmfb} {
+    set yb [tcl::mathfunc::max {*}$reach($a) {*}$reach($b)]
+    lappend reach($a) $yb
+    lappend reach($b) $yb
 }
 foreach net $trunk_nets {
     set ya [tcl::mathfunc::min {*}$reach($net)]
