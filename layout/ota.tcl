@@ -495,10 +495,10 @@ foreach {name well fingers} $rows {
 }
 
 # tie ring around the input pair, on its own well at vtail
-lassign $row(pair_a) x1 ya
-lassign $row(pair_b) - yb - ys
+lassign $row(pair_a) xa ya
+lassign $row(pair_b) xb yb - ys
 set xl [expr {$x0 - 0.5}]
-set xr [expr {$x1 + 0.5}]
+set xr [expr {max($xa, $xb) + 0.5}]
 set yr [expr {$yb + 0.6 + 2 * $ys + 0.6}]
 foreach {a b c d} [list $xl $ya $xl $yr  $xr $ya $xr $yr  $xl $ya $xr $ya  $xl $yr $xr $yr] {
     rect nsd [expr {$a - 0.22}] [expr {$b - 0.22}] [expr {$c + 0.22}] [expr {$d + 0.22}]
