@@ -1,4 +1,4 @@
-# every *.txt in tests/cases is written by this script, in the format of
+# every *.txt and *.log in tests/cases is written by this script; the *.txt in the format of
 # ngspice wrdata with wr_singlescale and wr_vecnames. That format has no
 # comment lines, so the files cannot say so themselves. tests/sfdr.test
 # checks that they still match this script.
@@ -172,3 +172,48 @@ write_case nan.txt [broken " $time  nan "]
 write_case truncated.txt [broken " $time"]
 write_case three_fields.txt [broken " $time  1.00000000e-01  2.00000000e-01 "]
 write_case backwards.txt [broken [row 5e-9 0.1]]
+
+# ngspice 'show n : vds vdss' tables for stacks, three devices a row, names
+# cut to 20 characters as ngspice prints them, after a device of another cell
+proc show_table {devices} {
+    set lines [list "     device n.xsamp.xmtop_xn.nsg1" "      model xsamp.xmtop_xn:sg13" \
+        "        vds                   0.001" "       vdss                    0.2" ""]
+    for {set i 0} {$i < [llength $devices]} {incr i 3} {
+        set chunk [lrange $devices $i [expr {$i + 2}]]
+        set names {}
+        set models {}
+        set drains {}
+        set saturations {}
+        foreach device $chunk {
+            lassign $device name vds vdss
+            lappend names [format %-21s [string range "n.xota.$name.nsg13_lv_" 0 19]]
+            lappend models [format %-21s [string range "xota.$name:sg13g2_lv_n" 0 19]]
+            lappend drains [format %21s $vds]
+            lappend saturations [format %21s $vdss]
+        }
+        lappend lines [string trimright "     device [join $names]"] \
+            [string trimright "      model [join $models]"] \
+            "        vds [join $drains]" "       vdss [join $saturations]" ""
+    }
+    return $lines
+}
+
+proc stacks_log {name points} {
+    set lines [list "Circuit: * run at tt, 1.2 v, 27 c" ""]
+    foreach {point devices} $points {
+        lappend lines "stacks point $point"
+        lappend lines {*}[show_table $devices]
+    }
+    write_case $name $lines
+}
+
+# least margins: x3 60 mV at zero, x1 -20 mV at pos, x2 15 mV at neg; x4 is a
+# switch and x5 a dummy of stacks_cell.spice, whose margins are left out
+set zero {{x5 0.0 0.15} {x4 1e-09 0.15} {x3 -0.19 0.13} {x2 0.2 0.105} {x1 0.23 -0.15} {x0 0.3 0.18}}
+set pos {{x0 0.3 0.18} {x1 0.13 -0.15} {x2 0.3 0.105} {x3 -0.25 0.13} {x4 1e-09 0.15} {x5 0.0 0.15}}
+set neg {{x0 0.3 0.18} {x1 0.3 -0.15} {x2 0.12 0.105} {x3 -0.25 0.13} {x4 1e-09 0.15} {x5 0.0 0.15}}
+stacks_log stacks_three.log [list zero $zero pos $pos neg $neg]
+stacks_log stacks_reversed.log [list zero [lreverse $zero] pos [lreverse $pos] neg [lreverse $neg]]
+stacks_log stacks_missing.log [list zero $zero pos $pos neg [lreplace $neg 2 2]]
+stacks_log stacks_garbled.log [list zero [lreplace $zero 2 2 {x3 nan 0.13}]]
+write_case stacks_empty.log {}
