@@ -1,6 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/samplehold.toml
+CONFIGS := signoff/ota.toml signoff/samplehold.toml
 
 LEAVES := ota_main boost_an boost_ap cmfb_sc bias sampler clkgen
 OTA_PARTS := ota_main boost_an boost_ap cmfb_sc
@@ -44,8 +45,9 @@ sim: all
 tcltest:
 	tclsh tests/all.tcl
 
+# every configuration is run, whole, even after one fails
 test: all tcltest
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 review: all
 	signoff sim $(CONFIG) switches --corner tt

@@ -24,7 +24,7 @@ vinn vinns 0 pwl(0 {drive_cm-0.225} 437n {drive_cm-0.225} 437.1n {drive_cm+0.2} 
 + 587.1n {drive_cm-0.25} 637n {drive_cm-0.25} 637.1n {drive_cm+0.25}
 + 1387n {drive_cm+0.25} 1387.1n {drive_cm-0.225} 1437n {drive_cm-0.225} 1437.1n {drive_cm+0.2} 1487n {drive_cm+0.2}
 + 1487.1n {drive_cm-0.125} 1537n {drive_cm-0.125} 1537.1n {drive_cm+0.075} 1587n {drive_cm+0.075}
-+ 1587.1n {drive_cm+0.25} 1637n {drive_cm+0.25} 1637.1n {drive_cm-0.25})
++ 1587.1n {drive_cm-0.25} 1637n {drive_cm-0.25} 1637.1n {drive_cm+0.25})
 
 .control
 save v(voutp) v(voutn) i(vdd) v(vdd) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbias_cm) v(xdut.vcm_in) v(xdut.vcm_out) v(xdut.xp) v(xdut.xn) v(xdut.cmfb)
