@@ -5,7 +5,7 @@ CONFIG := signoff/samplehold.toml
 LEAVES := ota_main boost_an boost_ap cmfb_sc bias sampler clkgen
 OTA_PARTS := ota_main boost_an boost_ap cmfb_sc
 
-.PHONY: all sim test tcltest review crossings clean layout plot
+.PHONY: all sim test tcltest review crossings clean layout plot rules
 
 all: $(LEAVES:%=build/spice/%.spice) build/spice/ota.spice build/gds/ota.gds
 
@@ -30,6 +30,10 @@ build/gds/ota.gds: layout/ota.tcl
 	$(MAGIC) layout/ota.tcl > build/gds/ota.log 2>&1 </dev/null
 	@grep '^ota:' build/gds/ota.log
 	@test -s $@ || { echo "$@: not written, see build/gds/ota.log"; exit 1; }
+
+# LU.b and the spacing beside wide metal, measured by the project's own script
+rules: build/gds/ota.gds
+	tclsh tools/rules.tcl build/gds/ota.gds
 
 plot: doc/ota_layout.png
 
