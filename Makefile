@@ -33,8 +33,12 @@ build/gds/ota.gds: layout/ota.tcl
 	@test -s $@ || { echo "$@: not written, see build/gds/ota.log"; exit 1; }
 
 # LU.b and the spacing beside wide metal, measured by the project's own script
+# LU.b and the spacing beside wide metal, measured apart from the kit's deck;
+# any violation fails
 rules: build/gds/ota.gds
-	tclsh tools/rules.tcl build/gds/ota.gds
+	tclsh tools/rules.tcl build/gds/ota.gds | tee build/gds/rules.log
+	@grep -qx 'lu_b_violations = 0' build/gds/rules.log && grep -qx 'wide_metal_violations = 0' build/gds/rules.log \
+	    || { echo "rules: a violation, or a count missing"; exit 1; }
 
 plot: doc/ota_layout.png
 
@@ -50,7 +54,7 @@ tcltest:
 	tclsh tests/all.tcl
 
 # every configuration is run, whole, even after one fails
-test: all tcltest
+test: all tcltest rules
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 review: all
