@@ -12,7 +12,9 @@ vinn vinns 0 0.6
 
 .control
 save v(voutp) v(voutn)
-tran 20p 500n
+
+* every node starts at zero, as the supplies ramp from zero
+tran 20p 500n uic
 let vdiff = v(voutp)-v(voutn)
 meas tran held find vdiff at=499.5n
 let offset_mv = held*1000

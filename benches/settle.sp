@@ -16,7 +16,9 @@ vinn vinns 0 pwl(0 0.85 437n 0.85 437.1n 0.35)
 
 .control
 save v(voutp) v(voutn)
-tran 10p 677n 0 10p
+
+* every node starts at zero, as the supplies ramp from zero
+tran 10p 677n 0 10p uic
 let vdiff = v(voutp)-v(voutn)
 set wr_singlescale
 set wr_vecnames

@@ -14,7 +14,9 @@ vinn vinns 0 sin(0.6 -0.25 4.6875meg 0 0 30)
 
 .control
 save v(voutp) v(voutn)
-tran 20p 3.6u 0 50p
+
+* every node starts at zero, as the supplies ramp from zero
+tran 20p 3.6u 0 50p uic
 let vdiff = v(voutp)-v(voutn)
 set wr_singlescale
 set wr_vecnames
