@@ -114,10 +114,14 @@ proc half {list part} {
     if {$part == 0} {lrange $list 0 [expr {$n - 1}]} else {lrange $list $n end}
 }
 
-# rows from the bottom: name well fingers ("|" breaks the diffusion, "dummy" copies its neighbour)
+# rows from the bottom in signal-flow order
+# name well fingers ("|" breaks the diffusion, "dummy" copies its neighbour)
 set M1M2a [concat dummy [lrepeat [expr {[lindex $dev(M1) 3] / 2}] M1] [lrepeat [expr {[lindex $dev(M2) 3] / 2}] M2] dummy]
 set M1M2b [concat dummy [lrepeat [expr {[lindex $dev(M2) 3] / 2}] M2] [lrepeat [expr {[lindex $dev(M1) 3] / 2}] M1] dummy]
 set rows [list \
+    tail    vdd [fingers M0] \
+    pair_a  vtail $M1M2a \
+    pair_b  vtail $M1M2b \
     fold_a  vss [half [abba M3 M4] 0] \
     fold_b  vss [concat [half [abba M3 M4] 1] | [abba M3C M4C]] \
     ncas    vss [concat [abba M5 M6] | [abba an.MSp an.MSn] | [abba an.MCp an.MCn] | \
@@ -132,9 +136,7 @@ set rows [list \
     pcas    vdd [concat [abba M7 M8] | [abba ap.MSp ap.MSn] | [abba ap.MCp ap.MCn] | \
                     [abba ap.MKp ap.MKn] | [abba ap.MEp ap.MRp] | [abba ap.MEn ap.MRn] | \
                     cm.MS1PP cm.MR1PP cm.MR1NP cm.MS1NP] \
-    psrc    vdd [concat [abba M9 M10] [fingers M0]] \
-    pair_a  vtail $M1M2a \
-    pair_b  vtail $M1M2b \
+    psrc    vdd [abba M9 M10] \
 ]
 lappend bottom_gates cm.MR1P cm.MR1N cm.MR2P cm.MR2N cm.MR1PP cm.MR1NP
 
@@ -222,6 +224,10 @@ proc split_row {fingers breaks} {
     return $segments
 }
 
+# nets that set the booster loop poles: their tracks lie next to the row, at double spacing
+set loop_nets {foldp foldn an.fp an.fn gnp gnn an_outp an_outn srcp srcn ap.fp ap.fn gpp gpn
+    ap_outp ap_outn vtail}
+
 # gate straps: runs of neighbouring fingers with one gate net on one side
 proc gate_side {f} {expr {[lsearch $::bottom_gates $f] >= 0 ? "bottom" : "top"}}
 
@@ -296,7 +302,7 @@ proc device_cell {segment} {
     set key "$model $w $l [llength $segment]"
     if {![info exists ::cells($key)]} {
         set cell [magic::gencell_makecell sg13g2::sg13_lv_$model w $w l $l nf [llength $segment] m 1 \
-            guard 0 topc 1 botc 1 conn_gates 0 viagate 0 viasrc 100 viadrn 100 full_metal 1 doports 1]
+            guard 0 topc 1 botc 1 conn_gates 0 viagate 0 viasrc -1 viadrn -1 full_metal 1 doports 1]
         load $cell
         if {[llength $segment] == 1} {set labels {D S G}} else {set labels {D0 S1 G0}}
         set at {}
@@ -436,8 +442,13 @@ proc draw_row {name well fingers x0 yc} {
     set ty [expr {$yc + $ys + 0.8}]
     set order {}
     foreach c $conn {if {[lsearch $order [lindex $c 0]] < 0} {lappend order [lindex $c 0]}}
+    set first [lmap net $::loop_nets {if {$net ni $order} continue; set net}]
+    set order [concat $first [lmap net $order {if {$net in $first} continue; set net}]]
+    set previous ""
     foreach net $order {
         set h [expr {$net in {vdd vss} ? 0.6 : 0.3}]
+        if {$previous in $::loop_nets || $net in $::loop_nets} {set ty [expr {$ty + 0.3}]}
+        set previous $net
         set ty [expr {$ty + $h / 2.0}]
         set xs {}
         foreach c $conn {
@@ -447,15 +458,15 @@ proc draw_row {name well fingers x0 yc} {
             rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$ty + 0.15}]
             vias $x $ty 2 3
         }
-        lappend ::bands $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ty $h
+        lappend ::bands $name $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ty $h
         set ty [expr {$ty + $h / 2.0 + 0.3}]
     }
     return [list $x1 $yt [expr {$ty - 0.3}] $ys]
 }
 
 
-# trunks: every port, and every net met in more than one band; each booster output
-# and the gates it drives end side by side at the same height, where they are labelled
+# trunks on the left for supplies, bias, clocks and the remaining ports; every other net
+# met in more than one band gets a riser of its own beside its rows
 proc row_nets {fingers} {
     lassign [plan_row $fingers] segments stubs
     set nets {}
@@ -464,13 +475,15 @@ proc row_nets {fingers} {
     lsort -unique $nets
 }
 
-set trunk_nets $ports
+set local_ports {voutp voutn an_outp gnp an_outn gnn ap_outp gpp ap_outn gpn}
+set trunk_nets [lmap net $ports {if {$net in $local_ports} continue; set net}]
 foreach {name well fingers} $rows {
     foreach net [concat [row_nets $fingers] $well] {incr seen($net)}
 }
 foreach {name w l top bottom} $capacitors {incr seen($top); incr seen($bottom)}
+set riser_nets {}
 foreach net [lsort [array names seen]] {
-    if {$seen($net) > 1 && [lsearch $trunk_nets $net] < 0} {lappend trunk_nets $net}
+    if {$seen($net) > 1 && $net ni $trunk_nets} {lappend riser_nets $net}
 }
 set x 1.0
 foreach net $trunk_nets {
@@ -489,7 +502,7 @@ set x0 [expr {$x + 1.5}]
 set top 0
 foreach {name well fingers} $rows {
     set ys [strap_offset [lindex [plan_row $fingers] 0]]
-    set gap [expr {$name eq "pair_b" ? 3.0 : 1.6}]
+    set gap [expr {$name in {pair_a fold_a} ? 3.0 : 1.6}]
     lassign [draw_row $name $well $fingers $x0 [expr {$top + $gap + $ys}]] x1 yt top
     set row($name) [list $x1 $yt $top $ys]
 }
@@ -506,6 +519,13 @@ foreach {a b c d} [list $xl $ya $xl $yr  $xr $ya $xr $yr  $xl $ya $xr $ya  $xl $
     rect metal1 [expr {$a - 0.2}] [expr {$b - 0.2}] [expr {$c + 0.2}] [expr {$d + 0.2}]
 }
 rect nwell [expr {$xl - 0.6}] [expr {$ya - 0.6}] [expr {$xr + 0.6}] [expr {$yr + 0.6}]
+rect metal1 $xl [expr {$yb - 0.2}] $xb [expr {$yb + 0.2}]
+foreach {name net x_a x_b ty h} $bands {
+    if {$name eq "pair_a" && $net eq "vtail"} {
+        rect metal3 $x_b [expr {$ty - $h / 2.0}] [expr {$xr + 0.15}] [expr {$ty + $h / 2.0}]
+        vias $xr $ty 1 3
+    }
+}
 
 # C1 and C2 of both sides in one row of cap_cmim, each plate brought up to the band above
 set cy [expr {$top + 3.0 + 3.75}]
@@ -536,26 +556,111 @@ foreach net [lsort -unique [lmap c $conn {lindex $c 0}]] {
         rect metal5 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$ty + 0.3}]
         vias $x $ty 3 5
     }
-    lappend bands $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ty 0.3
+    lappend bands caps $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ty 0.3
     set ty [expr {$ty + 0.6}]
 }
 set top $ty
 
-# tracks out to the trunks, trunks on metal4, tie strips joined on metal1
-foreach {net xa xb ty h} $bands {
+# tracks of one net, by row
+foreach {name net xa xb ty h} $bands {lappend tracks($net) [list $name $xa $xb $ty]}
+
+proc riser_wanted {net} {
+    set lo [tcl::mathfunc::max {*}[lmap t $::tracks($net) {lindex $t 1}]]
+    set hi [tcl::mathfunc::min {*}[lmap t $::tracks($net) {lindex $t 2}]]
+    if {$lo <= $hi} {return [expr {($lo + $hi) / 2.0}]}
+    set mids [lmap t $::tracks($net) {expr {([lindex $t 1] + [lindex $t 2]) / 2.0}}]
+    expr {[tcl::mathfunc::min {*}$mids] / 2.0 + [tcl::mathfunc::max {*}$mids] / 2.0}
+}
+
+proc riser_span {net} {
+    set ys [lmap t $::tracks($net) {lindex $t 3}]
+    list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+proc riser_free {x span} {
+    lassign $span ya yb
+    foreach {xo yo0 yo1} $::placed {
+        if {abs($x - $xo) < 1.0 && $ya < $yo1 + 1.0 && $yb > $yo0 - 1.0} {return 0}
+    }
+    return 1
+}
+
+# risers on metal4, a differential pair side by side; the vias of the cap band are in the way
+set placed {}
+foreach c $conn {lappend placed [lindex $c 1] $capband $ty}
+set done {}
+foreach net $riser_nets {
+    if {$net in $done} continue
+    set mate [regsub {p$} $net n]
+    set group [expr {$mate ne $net && $mate in $riser_nets ? [list $net $mate] : [list $net]}]
+    set wanted 0.0
+    foreach member $group {set wanted [expr {$wanted + [riser_wanted $member] / [llength $group]}]}
+    for {set step 0} {$step < 400} {incr step} {
+        set shift [expr {($step % 2 ? -1 : 1) * (($step + 1) / 2)}]
+        set xs {}
+        foreach member $group {
+            lappend xs [expr {$wanted + $shift + [llength $xs] - ([llength $group] - 1) / 2.0}]
+        }
+        set ok 1
+        foreach member $group x $xs {if {![riser_free $x [riser_span $member]]} {set ok 0}}
+        if {$ok} break
+    }
+    if {!$ok} {error "no room for the riser of $group"}
+    foreach member $group x $xs {
+        set riser($member) $x
+        lappend placed $x {*}[riser_span $member]
+        lappend done $member
+    }
+}
+
+# label points: each booster output beside the gates it drives, in a row both reach
+foreach {a b} {an_outp gnp an_outn gnn ap_outp gpp ap_outn gpn voutp {} voutn {}} {
+    set rows_a [lmap t $tracks($a) {lindex $t 0}]
+    set at [lindex $tracks($a) 0]
+    if {$b ne ""} {
+        foreach t $tracks($b) {if {[lindex $t 0] in $rows_a} {set at $t; break}}
+    }
+    set x [expr {[info exists riser($a)] ? $riser($a) : ([lindex $at 1] + [lindex $at 2]) / 2.0}]
+    foreach net [list $a $b] {
+        if {$net eq ""} continue
+        foreach t $tracks($net) {
+            if {[lindex $t 0] eq [lindex $at 0]} {set pin($net) [list $x [lindex $t 3]]}
+        }
+    }
+}
+
+# tracks out to their trunk or riser, trunks and risers on metal4, tie strips joined on metal1
+foreach {name net xa xb ty h} $bands {
+    set xs [list $xa $xb]
     if {[info exists trunk($net)]} {
-        set xa [expr {min($xa, $trunk($net))}]
+        lappend xs $trunk($net)
         vias $trunk($net) $ty 3 4
         lappend reach($net) $ty
     }
-    rect metal3 [expr {$xa - 0.15}] [expr {$ty - $h / 2.0}] [expr {$xb + 0.15}] [expr {$ty + $h / 2.0}]
+    if {[info exists riser($net)]} {
+        lappend xs $riser($net)
+        vias $riser($net) $ty 3 4
+    }
+    if {[info exists pin($net)] && [lindex $pin($net) 1] == $ty} {lappend xs [lindex $pin($net) 0]}
+    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$ty - $h / 2.0}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$ty + $h / 2.0}]
+}
+foreach net [array names riser] {
+    lassign [riser_span $net] ya yb
+    rect metal4 [expr {$riser($net) - 0.15}] [expr {$ya - 0.15}] [expr {$riser($net) + 0.15}] [expr {$yb + 0.15}]
+}
+foreach net [array names pin] {
+    lassign $pin($net) x y
+    square metal3 $x $y 0.3
+    label $net c metal3
 }
 foreach {net x1 yt} $ties {
+    if {![info exists trunk($net)]} continue
     rect metal1 $trunk($net) [expr {$yt - 0.2}] $x1 [expr {$yt + 0.2}]
     vias $trunk($net) $yt 1 4
     lappend reach($net) $yt
 }
-foreach {a b} {an_outp gnp an_outn gnn ap_outp gpp ap_outn gpn cmfb_out cmfb} {
+foreach {a b} {cmfb_out cmfb} {
     set yb [tcl::mathfunc::max {*}$reach($a) {*}$reach($b)]
     lappend reach($a) $yb
     lappend reach($b) $yb
@@ -565,10 +670,8 @@ foreach net $trunk_nets {
     set yb [tcl::mathfunc::max {*}$reach($net)]
     set h [expr {$trunk_width($net) / 2.0}]
     rect metal4 [expr {$trunk($net) - $h}] [expr {$ya - 0.2}] [expr {$trunk($net) + $h}] [expr {$yb + 1.0}]
-    if {$net in $ports} {
-        square metal4 $trunk($net) [expr {$yb + 0.8}] 0.3
-        label $net c metal4
-    }
+    square metal4 $trunk($net) [expr {$yb + 0.8}] 0.3
+    label $net c metal4
 }
 
 select top cell
