@@ -88,7 +88,8 @@ set ports {vdd vss xp xn voutp voutn an_outp gnp an_outn gnn ap_outp gpp ap_outn
 # gates strapped below their row rather than above
 set bottom_gates {M6 M8 an.MRp an.MRn ap.MRp ap.MRn an.MIn ap.MIn}
 
-# bodies other than the row's well, each drawn as a well of its own with a tie beside the device
+# bodies other than the row's well, each drawn as a well of its own with a tie beside the device;
+# M7 and M8 are therefore interleaved in blocks of a quarter of their fingers, not finger by finger
 array set body {M7 srcp M8 srcn}
 
 foreach {name model w l ng d g s} $devices {
@@ -99,12 +100,16 @@ proc fingers {name} {
     lrepeat [lindex $::dev($name) 3] $name
 }
 
-# a b b a, repeated; a matched pair sharing one diffusion is then also common centroid
-proc abba {a b} {
+# a b b a, repeated, in blocks of group fingers; a matched pair sharing one diffusion is
+# then also common centroid
+proc abba {a b {group 1}} {
     set out {}
     set n [lindex $::dev($a) 3]
-    for {set i 0} {$i < $n} {incr i} {
-        if {$i % 2 == 0} {lappend out $a $b} else {lappend out $b $a}
+    if {$n % $group} {set group 1}
+    set ga [lrepeat $group $a]
+    set gb [lrepeat $group $b]
+    for {set i 0} {$i < $n / $group} {incr i} {
+        if {$i % 2 == 0} {lappend out {*}$ga {*}$gb} else {lappend out {*}$gb {*}$ga}
     }
     return $out
 }
@@ -133,7 +138,7 @@ set rows [list \
                     [abba ap.MLp ap.MLn] | [abba ap.MFp ap.MFn] [abba ap.MAp ap.MAn] | \
                     [fingers ap.MDa] [fingers ap.MDb] | \
                     cm.MS1P cm.MR1P cm.MR1N cm.MS1N | cm.MS2P cm.MR2P cm.MR2N cm.MS2N] \
-    pcas    vdd [concat [abba M7 M8] | [abba ap.MSp ap.MSn] | [abba ap.MCp ap.MCn] | \
+    pcas    vdd [concat [abba M7 M8 [expr {max(1, [lindex $dev(M7) 3] / 4)}]] | [abba ap.MSp ap.MSn] | [abba ap.MCp ap.MCn] | \
                     [abba ap.MKp ap.MKn] | [abba ap.MEp ap.MRp] | [abba ap.MEn ap.MRn] | \
                     cm.MS1PP cm.MR1PP cm.MR1NP cm.MS1NP] \
     psrc    vdd [abba M9 M10] \
@@ -585,7 +590,7 @@ proc riser_free {x span} {
     return 1
 }
 
-# risers on metal4, a differential pair side by side; the vias of the cap band are in the way
+# risers on metal4, a differential pair side by side 2 um apart; the vias of the cap band are in the way
 set placed {}
 foreach c $conn {lappend placed [lindex $c 1] $capband $ty}
 set done {}
@@ -599,7 +604,7 @@ foreach net $riser_nets {
         set shift [expr {($step % 2 ? -1 : 1) * (($step + 1) / 2)}]
         set xs {}
         foreach member $group {
-            lappend xs [expr {$wanted + $shift + [llength $xs] - ([llength $group] - 1) / 2.0}]
+            lappend xs [expr {$wanted + $shift + 2.0 * [llength $xs] - ([llength $group] - 1)}]
         }
         set ok 1
         foreach member $group x $xs {if {![riser_free $x [riser_span $member]]} {set ok 0}}
