@@ -138,7 +138,8 @@ set rows [list \
                     [abba ap.MLp ap.MLn] | [abba ap.MFp ap.MFn] [abba ap.MAp ap.MAn] | \
                     [fingers ap.MDa] [fingers ap.MDb] | \
                     cm.MS1P cm.MR1P cm.MR1N cm.MS1N | cm.MS2P cm.MR2P cm.MR2N cm.MS2N] \
-    pcas    vdd [concat [abba M7 M8 [expr {max(1, [lindex $dev(M7) 3] / 4)}]] | [abba ap.MSp ap.MSn] | [abba ap.MCp ap.MCn] | \
+    pcas    vdd [concat [abba M7 M8 [expr {max(1, [lindex $dev(M7) 3] / 4)}]] | \
+                    [abba ap.MSp ap.MSn] | [abba ap.MCp ap.MCn] | \
                     [abba ap.MKp ap.MKn] | [abba ap.MEp ap.MRp] | [abba ap.MEn ap.MRn] | \
                     cm.MS1PP cm.MR1PP cm.MR1NP cm.MS1NP] \
     psrc    vdd [abba M9 M10] \
@@ -300,7 +301,8 @@ proc plan_row {fingers} {
     error "no strap plan for row $fingers"
 }
 
-# generated devices, one cell per diffusion
+# generated devices, one cell per diffusion; via1 only at the top end of each strip, where
+# its track is reached, because a full-length via1 and metal2 add to the source-drain coupling
 proc device_cell {segment} {
     set f [lindex [lsearch -all -inline -not $segment dummy] 0]
     lassign [kind $f] model w l
