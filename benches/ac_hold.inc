@@ -54,13 +54,11 @@ efxp xp fxn2 vcm_in vcm_out 1
 bfcm fcm 0 v=(v(voutp)+v(voutn))/2-v(vcm_out)+v(vbias_cm)
 lfcm fcm cmfb 1t
 
-* the flip-around gates' bootstrap capacitors hold 0.87 vdd through the hold
-* phase (1.03 to 1.05 V in the tt hold transient), which a dc solution leaves
-* out, so a dc-only source restores it
-lbfp xsamp.cap_top_flipp bfp 1t
-ebfp bfp xsamp.cap_bottom_flipp vdd 0 0.87
-lbfn xsamp.cap_top_flipn bfn 1t
-ebfn bfn xsamp.cap_bottom_flipn vdd 0 0.87
+* the flip-around gates' bootstrap capacitor holds boot_flip at 1.39 V through the
+* hold phase (1.375 to 1.403 V over the corners in the soa transient), which a dc solution
+* leaves floating, so a dc-only source restores it
+lbf xsamp.cap_top_flip bf 1t
+vbf bf 0 dc 1.39
 
 * without a start near the held level the ff_cold solution diverges
-.nodeset v(xsamp.cap_top_flipp)={0.6+0.87*vdd} v(xsamp.cap_top_flipn)={0.6+0.87*vdd}
+.nodeset v(xsamp.cap_top_flip)=1.39

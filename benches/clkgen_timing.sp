@@ -52,7 +52,7 @@ xc2p3 mid c2_b mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2
 xc2p4 mid c2_b mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 vmid mid 0 pwl(0 0 100n 0.6)
 
-.save p1 p2 run p1e p1e_b p1d p1d_b p2l p2l_b c1 c1_b c2 c2_b i(vdd) i(vsampler) v(xsampler.boot_flipp) v(xsampler.boot_inp)
+.save p1 p2 run p1e p1e_b p1d p1d_b p2l p2l_b c1 c1_b c2 c2_b i(vdd) i(vsampler) v(xsampler.boot_flip) v(xsampler.boot_in)
 .tran 5p 560n
 
 * reset state, after the supply ramp and before run
@@ -71,7 +71,7 @@ vmid mid 0 pwl(0 0 100n 0.6)
 .meas tran p2_rise when v(p2)='0.5*vdd' rise=1 from=470n
 .meas tran p2l_rise when v(p2l)='0.5*vdd' rise=1 from=470n
 .meas tran p2l_b_fall when v(p2l_b)='0.5*vdd' fall=1 from=470n
-.meas tran flip_gate_rise when v(xsampler.boot_flipp)='0.6+0.5*vdd' rise=1 from=470n
+.meas tran flip_gate_rise when v(xsampler.boot_flip)='0.6+0.5*vdd' rise=1 from=470n
 .meas tran p2_fall when v(p2)='0.5*vdd' fall=1 from=490n
 .meas tran p2l_fall when v(p2l)='0.5*vdd' fall=1 from=490n
 .meas tran p1_rise when v(p1)='0.5*vdd' rise=1 from=490n

@@ -18,12 +18,17 @@ vsig sig 0 pwl(
 + 17.85n 0.78 18.5n 0.78 18.6n 0.80 19.25n 0.80 19.35n 0.82 20n 0.82 20.1n 0.84 20.75n 0.84
 + 20.85n 0.86 21.5n 0.86 21.6n 0.88 22.25n 0.88 22.35n 0.60 30n 0.60
 + ) r=0 td=10n
+
+* the two input gates share one boosted gate node, as do the two flip-around gates,
+* and its level follows the common mode of the two channels, so the n side takes
+* the mirror image around 0.6 V as in use; the output short sees one level on both
+bmirror mirror 0 v=time < 66e-9 ? 1.2 - v(sig) : v(sig)
 vinp vinp sig 0
-vinn vinn sig 0
+vinn vinn mirror 0
 voutp voutp sig 0
-vshort voutn sig pwl(0 0 66n 0 66.1n 1m)
+vshort voutn mirror pwl(0 0 66n 0 66.1n 1m)
 vbotp xs1.botp sig 1m
-vbotn xs1.botn sig 1m
+vbotn xs1.botn mirror 1m
 
 * one gate pair per window, each phase low for 10 ns first to charge its bootstrap capacitor
 vp1d p1d 0 pulse(0 {vdd} 10n 0.1n 0.1n 24n 1u)
