@@ -30,13 +30,15 @@ vshort voutn mirror pwl(0 0 66n 0 66.1n 1m)
 vbotp xs1.botp sig 1m
 vbotn xs1.botn mirror 1m
 
-* one gate pair per window, each phase low for 10 ns first to charge its bootstrap capacitor
-vp1d p1d 0 pulse(0 {vdd} 10n 0.1n 0.1n 24n 1u)
-vp1d_b p1d_b 0 pulse({vdd} 0 10n 0.1n 0.1n 24n 1u)
-vp2l p2l 0 pulse(0 {vdd} 40n 0.1n 0.1n 24n 1u)
-vp2l_b p2l_b 0 pulse({vdd} 0 40n 0.1n 0.1n 24n 1u)
-vp1e p1e 0 pulse(0 {vdd} 70n 0.1n 0.1n 24n 1u)
-vp1e_b p1e_b 0 pulse({vdd} 0 70n 0.1n 0.1n 24n 1u)
+* one gate pair per window, each phase low for 8 ns first to charge its bootstrap
+* capacitor; each rises 3.2 ns before the first level is read, because the boosted
+* gate node takes about 2 ns to settle at ss_hot
+vp1d p1d 0 pulse(0 {vdd} 8n 0.1n 0.1n 26n 1u)
+vp1d_b p1d_b 0 pulse({vdd} 0 8n 0.1n 0.1n 26n 1u)
+vp2l p2l 0 pulse(0 {vdd} 38n 0.1n 0.1n 26n 1u)
+vp2l_b p2l_b 0 pulse({vdd} 0 38n 0.1n 0.1n 26n 1u)
+vp1e p1e 0 pulse(0 {vdd} 68n 0.1n 0.1n 26n 1u)
+vp1e_b p1e_b 0 pulse({vdd} 0 68n 0.1n 0.1n 26n 1u)
 
 xs1 vdd vss vinp vinn xp xn voutp voutn vcm_in p1e p1e_b p1d p1d_b p2l p2l_b sampler
 
