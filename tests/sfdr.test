@@ -207,8 +207,8 @@ test cases-1.1 {tests/cases matches what make_cases.tcl writes} -setup {
     file mkdir $scratch
 } -body {
     exec [info nameofexecutable] [file join $cases make_cases.tcl] $scratch
-    set made [lsort [glob -nocomplain -tails -directory $scratch *.txt *.log]]
-    set kept [lsort [glob -nocomplain -tails -directory $cases *.txt *.log]]
+    set made [lsort [glob -nocomplain -tails -directory $scratch *.txt stacks_*.log]]
+    set kept [lsort [glob -nocomplain -tails -directory $cases *.txt stacks_*.log]]
     set differences {}
     if {$made ne $kept} {
         lappend differences "written {$made} kept {$kept}"

@@ -1,35 +1,5 @@
-package require tcltest 2.5
-namespace import ::tcltest::*
-
-set here [file dirname [file normalize [info script]]]
-set cases [file join $here cases]
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 set tool [file join [file dirname $here] tools soa.tcl]
-
-# a SIGNOFF_DIR from the caller would move every relative FILE
-unset -nocomplain env(SIGNOFF_DIR)
-
-# exit status, stdout and stderr of one run of the tool
-proc run {args} {
-    global tool
-    lassign [chan pipe] out_reader out_writer
-    lassign [chan pipe] err_reader err_writer
-    set status 0
-    if {[catch {exec [info nameofexecutable] $tool {*}$args >@ $out_writer 2>@ $err_writer} message options]} {
-        lassign [dict get $options -errorcode] kind pid code
-        if {$kind eq "CHILDSTATUS"} {
-            set status $code
-        } else {
-            set status "exec: $message"
-        }
-    }
-    close $out_writer
-    close $err_writer
-    set output [read $out_reader]
-    set errors [read $err_reader]
-    close $out_reader
-    close $err_reader
-    return [list $status $output $errors]
-}
 
 proc log {name} {
     global cases
@@ -43,16 +13,6 @@ proc report {result} {
         return [string trimright $output \n]
     }
     return "not a clean run: $result"
-}
-
-# stderr of a clean failure: status 1, one line on stderr, empty stdout
-proc failure {result} {
-    lassign $result status output errors
-    set lines [split [string trimright $errors \n] \n]
-    if {$status == 1 && $output eq "" && [llength $lines] == 1} {
-        return [lindex $lines 0]
-    }
-    return "not a clean failure: $result"
 }
 
 # known answers

@@ -1,4 +1,4 @@
-# every *.txt and *.log in tests/cases is written by this script; the *.txt in the format of
+# every *.txt and stacks_*.log in tests/cases is written by this script; the *.txt in the format of
 # ngspice wrdata with wr_singlescale and wr_vecnames. That format has no
 # comment lines, so the files cannot say so themselves. tests/sfdr.test
 # checks that they still match this script.
