@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure below was met while designing the first whole circuit on schematic netlists. The figures come from single benches run with `signoff sim` at the corner named. An entry marked open has no fix yet. Where it misses a row of the specification, that row is in signoff/pending.
+Each failure below was met while designing the whole circuit, first on schematic netlists and then with the ota drawn and extracted. The figures come from single benches run with `signoff sim` at the corner named. An entry marked open has no fix yet. Where it misses a row of the specification, that row is in signoff/pending.
 
 ## OTA
 
@@ -26,7 +26,15 @@ Each failure below was met while designing the first whole circuit on schematic 
 
 ## Sampler
 
-**Transmission gates cannot meet 85 ohm.** A plain 20u/0.5u NMOS with a 30u/0.2u PMOS changes by 315 ohm over 0.32 to 0.88 V at ss_cold. Meeting 85 ohm needed 107 um and 160 um devices, about 0.8 pF more a side, which breaks the load budget. Every mid-rail gate is therefore an NMOS of 6u/0.13u whose gate is bootstrapped to a constant VDD above the signal, with a parallel 3u/0.13u PMOS, and a 10 um by 10 um cap_cmim as the bootstrap capacitor. The change is 8, 19, 12 and 6 ohm at tt, ss_cold, ss_hot and ff_cold. The gate oxide sees about 2.0 V at ff_cold, which has not been simulated against the kit's stress limits.
+**Transmission gates cannot meet 85 ohm.** A plain 20u/0.5u NMOS with a 30u/0.2u PMOS changes by 315 ohm over 0.32 to 0.88 V at ss_cold. Meeting 85 ohm needed 107 um and 160 um devices, about 0.8 pF more a side, which breaks the load budget. Every mid-rail gate is therefore an NMOS of 6u/0.13u whose gate is bootstrapped to a constant VDD above the signal, with a parallel 3u/0.13u PMOS, and a 10 um by 10 um cap_cmim as the bootstrap capacitor. The change was 8, 19, 12 and 6 ohm at tt, ss_cold, ss_hot and ff_cold, but the gates left the safe operating area (next entry).
+
+**Bootstrapped gates outside the safe operating area.** A gate held 0.87 VDD above the signal reached 1.98 V at ff_cold with 0.9 V inputs, against the 1.6 V of the sg13_lv model card. The NMOS bulk is the substrate, so Vgb equals the gate voltage, and no signal-tracking boost stays under 1.6 V above about 0.65 V of input. Each pair of gates now shares one node boosted to a fixed level near 1.43 V (1.42 to 1.47 V over the corners), the PMOS half carries the top of the range, and the input gates grew to 24u/0.3u NMOS and 48u/0.13u PMOS. The input gates change by 70.7 ohm over 0.32 to 0.88 V at ss_cold. SFDR fell from 91.8 to 79.0 dBc at tt, because the NMOS resistance now follows the signal.
+
+**Boost capacitor too large.** A 15 um capacitor gave 1.98 V at ff_cold, because the load estimate from gate area was too high. Scaling by the measured sharing ratio and trimming to 8.5 um gave 1.43 V.
+
+**Output short boosted while run was low.** The floating gate node rose with the outputs during start-up and reached 1.70 V at ff_cold. The short is now a plain transmission gate, since it carries no current at the end of the hold.
+
+**Bottom plate below ground at turn-on.** With Mlift at 0.5u/0.5u, charge sharing pushed the bootstrap capacitor's bottom plate to -0.38 V and Mlift saw 1.64 V. Mlift at 1u/0.13u with Mreset at 6u cured it.
 
 **Wide single-finger PMOS.** A single-finger PMOS wider than about 15 um showed far more resistance than its width predicts in the kit's model. Wide PMOS switches use several fingers.
 
@@ -36,7 +44,32 @@ Each failure below was met while designing the first whole circuit on schematic 
 
 **p1d too late.** The first p1d delay chain of four stages ate into the p1d to p2l gap at ff_cold. It was shortened to two stages, which gives 203 to 376 ps from p1e to p1d and 543 to 763 ps from p1d to p2l over the corners.
 
+## Layout
+
+**PMOS cascode bodies.** The schematic ties the bodies of M7 and M8 to srcp and srcn, but the first layout put them in the shared vdd well, and LVS found srcp and srcn unmatched. M7 and M8 now sit in wells of their own at their sources, interleaved in blocks of a quarter of their fingers.
+
+**Well slivers.** Cutting those wells out of the row's well left slivers and notches of 0.1 to 0.3 um (NW.a, NW.b). Neighbouring cut-outs are merged and reach the row ends.
+
+**Unstrapped gates.** A list append on a value instead of a variable kept only the last finger of each gate strap, and LVS found 319 nets against 55.
+
+**Short in the fault copy.** The tie ring of the input pair was sized to its first row and cut through the wider second row once the centroid fault widened it, shorting xn, vtail and the fold nodes. The ring now spans the wider row.
+
+**Loop nets through a trunk channel.** The first layout took every net that crossed rows out to a 37 um metal4 channel and back. The fold and source nodes carried 130 to 141 fF of wiring and each booster output with its gates about 100 fF, so the AP unity-gain frequency fell from 399 to 224 MHz at tt (window_ap_low 1.03) and the held sample at ss_hot settled to 0.0512% at 20 ns (settle bench on the extracted ota), a booster doublet tail. The rows now stack in signal-flow order and the loop nets are local risers: 63 to 69 fF on the fold and source nodes, 17 to 25 fF on the booster outputs and gates, and 0.0162% at 20 ns at ss_hot.
+
 ## Bias and benches
+
+**Fixture resonance inside the sweep.** With 1 GH fixtures, the differential return ratio read -146 degrees at 1 kHz, because the fixture and the input capacitance resonate near 5 Hz and above that the fixture still closed an inverted path with a loop gain of about 2. The fixtures are 1 TH, and the return ratio reads 86 dB at -1.4 degrees at 1 kHz.
+
+**A margin for any loop.** The loop and boost benches printed 180 degrees less the wrapped phase at crossover, so the AN booster with crossed inputs read 129 degrees. A margin now stands only when the return ratio is positive and above 1 at the lowest frequency and its phase stays short of 180 degrees above 0 dB.
+
+**Start-up figure with a ceiling.** The hold bench compared hold ends only up to 649.5 ns with the values at 699.5 ns, so it could never print more than 599.5 ns. It now runs to 2.2 us, compares every hold end with the settled end, and prints 5000 ns for a net still drifting over the last three hold ends.
+
+**Second staircase not differential.** The first hold deck with a power-down drove both inputs to the same levels in its second staircase, and the held samples after re-enable were 500 mV off. The slip was in the deck, and the circuit re-enabled within 400 ns.
+
+**Warnings from the operating point.** A safe-operating-area deck with sources non-zero at time zero printed 7,477 warnings, up to 24 V, during gmin stepping. Every transient deck now starts from zero with uic, as the supplies ramp from zero.
+
+**Switch resistance read too early.** The switches bench read the first level 1.2 ns after turn-on, before the shared boosted node had settled at ss_hot (182 ohm against 117 ohm). Each phase now rises 3.2 ns before the first level.
+
 
 **Output common mode from a VDD/2 ladder.** A ladder set vcm_out to 0.57 V at 1.14 V and 0.63 V at 1.26 V. vcm_out is now the input common mode, sensed through two rppd resistors from vinp and vinn and decoupled with cap_cmim, so it is 0.600 V at all four corners.
 
