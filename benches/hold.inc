@@ -81,10 +81,12 @@ echo vx_cm = $&vx_cm
 echo cmfb = $&cmfb
 
 * start-up from the supply ramp, and again from the release of pd: the last
-* hold end at which a bias net is 1 mV from its settled end value, or the
-* output common mode 2 mV (the held signal moves it by about 1 mV). A net
-* still off at 699.5 ns, or drifting over the last three hold ends, leaves
-* the figure at 5000 ns, above the limit.
+* hold end, before run rises, at which a bias net is 1 mV from its settled end
+* value, or the output common mode 2 mV. The held signal moves vcm_out, cmfb
+* and the output common mode by a few mV, so only hold ends with a static
+* input are judged, and a net still off at the last of them (399.5 ns, or
+* 1399.5 ns) or drifting over the last three hold ends gives 5000 ns, above
+* the limit.
 let hold_end = vector(44)*50e-9 + 49.5e-9
 let off = vector(44)*0
 let drift = 0
@@ -122,20 +124,20 @@ let startup = 0
 let reenable = 0
 let k = 0
 while k < 44
-  if off[k] gt 0 and hold_end[k] lt 700e-9
+  if off[k] gt 0 and hold_end[k] lt 400e-9
     let startup = hold_end[k] + 50e-9 - 100e-9
   end
-  if off[k] gt 0 and hold_end[k] gt 1000e-9
+  if off[k] gt 0 and hold_end[k] gt 1000e-9 and hold_end[k] lt 1400e-9
     let reenable = hold_end[k] + 50e-9 - 1001e-9
   end
   let k = k + 1
 end
 let startup_ns = startup*1e9
 let reenable_ns = reenable*1e9
-if off[12] gt 0 or drift gt 0
+if off[7] gt 0 or drift gt 0
   let startup_ns = 5000
 end
-if drift gt 0
+if off[27] gt 0 or drift gt 0
   let reenable_ns = 5000
 end
 echo startup_ns = $&startup_ns

@@ -5,10 +5,10 @@ set devices {
     M0      pmos 300  0.5  30  vtail     vbp      vdd
     M1      pmos 60   0.13 6   foldn     xp       vtail
     M2      pmos 60   0.13 6   foldp     xn       vtail
-    M3      nmos 116  1    29  foldp     vbn      vss
-    M4      nmos 116  1    29  foldn     vbn      vss
-    M3C     nmos 16   1    4   foldp     cmfb     vss
-    M4C     nmos 16   1    4   foldn     cmfb     vss
+    M3      nmos 92   1    23  foldp     vbn      vss
+    M4      nmos 92   1    23  foldn     vbn      vss
+    M3C     nmos 40   1    10  foldp     cmfb     vss
+    M4C     nmos 40   1    10  foldn     cmfb     vss
     M5      nmos 72   0.5  8   voutp     gnp      foldp
     M6      nmos 72   0.5  8   voutn     gnn      foldn
     M7      pmos 144  0.2  12  voutp     gpp      srcp
@@ -49,8 +49,8 @@ set devices {
     ap.MLn  nmos 9.6  0.5  2   ap_outn   vbnc     ap.un
     ap.MFp  nmos 1.6  1    1   ap.up     vbn      vss
     ap.MFn  nmos 1.6  1    1   ap.un     vbn      vss
-    ap.MAp  nmos 2.88 1    2   ap.up     ap.cmb   vss
-    ap.MAn  nmos 2.88 1    2   ap.un     ap.cmb   vss
+    ap.MAp  nmos 3.2  1    2   ap.up     ap.cmb   vss
+    ap.MAn  nmos 3.2  1    2   ap.un     ap.cmb   vss
     ap.MKp  pmos 10   0.5  2   ap.cmtp   vbp      vdd
     ap.MKn  pmos 10   0.5  2   ap.cmtn   vbp      vdd
     ap.MEp  pmos 16   0.5  2   ap.cma    gpp      ap.cmtp
@@ -75,10 +75,10 @@ set devices {
 
 # cap_cmim units: name w l top bottom, drawn left to right in one row
 set capacitors {
-    cm.C1P 6.3 6.3 cm.t1p  cm.b1p
-    cm.C2P 6.3 6.3 voutp   cmfb_out
-    cm.C2N 6.3 6.3 voutn   cmfb_out
-    cm.C1N 6.3 6.3 cm.t1n  cm.b1n
+    cm.C1P 12 12 cm.t1p  cm.b1p
+    cm.C2P 12 12 voutp   cmfb_out
+    cm.C2N 12 12 voutn   cmfb_out
+    cm.C1N 12 12 cm.t1n  cm.b1n
 }
 
 # trunks in this order from the left
@@ -535,9 +535,10 @@ foreach {name net x_a x_b ty h} $bands {
 }
 
 # C1 and C2 of both sides in one row of cap_cmim, each plate brought up to the band above
-set cy [expr {$top + 3.0 + 3.75}]
-set cx [expr {$x0 + 3.75}]
-set capband [expr {$cy + 3.75 + 3.5}]
+set half [expr {[tcl::mathfunc::max {*}[lmap {name w l t b} $capacitors {expr {max($w, $l)}}]] / 2.0 + 0.6}]
+set cy [expr {$top + 3.0 + $half}]
+set cx [expr {$x0 + $half}]
+set capband [expr {$cy + $half + 3.5}]
 set conn {}
 foreach {name w l top_net bottom_net} $capacitors {
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
