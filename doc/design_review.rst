@@ -114,3 +114,112 @@ reading of the plan and the specification added row 9.
        resistors from vinp and vinn and decoupled by cap_cmim, so it is
        0.6 V at every supply.
      - hold and the ac benches print vout_cm at every corner
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read netlist by netlist and bench by bench, and
+each fault below was shown by one bench at one corner or by reading a deck.
+Figures of the fixes come from ``signoff sim`` on the extracted ota unless a
+row says otherwise, and the README gives the CI run that makes each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - startup_ns could not fail. The hold deck compared hold ends only up
+       to 649.5 ns with the values at 699.5 ns, so it never printed more
+       than 599.5 ns, the ss_cold figure of the first CI run.
+     - high
+     - The hold run goes to 2.2 us and every hold end with a static input
+       is compared with the settled end. A net still off at the last hold
+       end before run rises, or drifting over the last three hold ends,
+       prints 5000 ns. vout_cm, vx_cm and cmfb are read at 2199.5 ns.
+     - row startup at every corner
+   * - R2
+     - The ac benches wired ota_main, boost_an, boost_ap and cmfb_sc
+       themselves, so the crossed AN inputs left pm_an_deg at 50.95 and a
+       drawn ota would never have reached the gain, margin and window rows.
+     - high
+     - The ota cell has its loop breaks as ports (an_outp and gnp, ap_outp
+       and gpp, cmfb_out and cmfb) that spice/samplehold.spice joins, and
+       every bench instantiates the ota cell. samplehold.toml names the
+       ota's layout, so every row runs on the extracted ota.
+     - fault an_inputs_crossed_margin, failing pm_boost_an; signoff's
+       first line names the cells run from schematics
+   * - R3
+     - A margin was printed whatever the sign of the loop: with AN's inputs
+       crossed the fixture gave 129.1 degrees. The AN common-mode return
+       ratio passed +180 degrees at 2.78 MHz with 27.7 dB of magnitude.
+     - high
+     - A margin stands only when the return ratio is positive and above 1
+       at the lowest frequency and its phase stays short of 180 degrees
+       while above 0 dB; otherwise -180 is printed. The 1 GH fixtures
+       resonated near 5 Hz and still closed an inverted path at 1 kHz,
+       which is what bent the phases; they are 1 TH. Each booster's
+       common-mode loop now opens at the same ports as its differential
+       loop, so the loop measured includes the path through the cascode
+       gates and the fold nodes.
+     - rows pm_hold, pm_cm, pm_boost_ap, pm_boost_an, pm_cm_ap, pm_cm_an;
+       the fault above. The step transient of each loop was not run.
+   * - R4
+     - At ss_hot and +0.5 V differential, M7 and M8 were 118 mV and M5
+       and M6 37 mV short of saturation.
+     - high
+     - The AP cmfb devices are 0.8 times its diode, so srcp and srcn sit
+       higher; M7 and M8 keep their Vds at tt, ss_cold and ff_cold. At
+       ss_hot the room of 0.29 V at the top of the swing is less than the
+       two Vdsat of M9 and M7 in the model (0.17 V each), and the margin
+       is -81.2 mV.
+     - row stack_margin (least Vds - Vdsat of every ota transistor at zero
+       and both swing ends, from tools/stacks.tcl), pending at ss_hot
+   * - R5
+     - vcm_out followed the driver's common mode; with the driver at 0.50
+       or 0.70 V at ss_hot, gain_pos and gain_neg fell to 68.8 and 68.1 dB.
+     - high
+     - The range is 0.55 to 0.65 V, DC-coupled, stated in the README.
+       The sense resistors stay 150 kohm rppd, because a larger value slows
+       the recovery of vcm_out from the charge that C1 returns each period.
+     - rows gain_zero_drive_low and _high, gain_pos_drive_*,
+       gain_neg_drive_* at ss_hot; hold_drive_low and _high at ff_cold
+   * - R6
+     - The SC CMFB closed about 15% a period, the outputs railed at
+       start-up, and the common mode ended 17 mV high at ff_cold.
+     - medium
+     - C1 = C2 = 0.22 pF, and M3C and M4C carry 100 of the 330 uA of each
+       fold node.
+     - row vout_cm at 0.59 to 0.61 V, read at the settled end
+   * - R7
+     - Bootstrap devices exceeded the model card's 1.6 V: Vdb and Vgb
+       1.94 V, Mstart's Vgs 1.61 V, the short's gate 2.20 V while run was
+       low.
+     - reliability
+     - Each pair of input or flip-around gates shares one node boosted to
+       a fixed level near 1.43 V; the output short is a plain transmission
+       gate.
+     - row soa (device and quantity pairs over the limit, SWSOA on, start-up
+       included) at every corner
+   * - R8
+     - The SFDR tests missed a spur in the bin beside the fundamental.
+     - low
+     - Known-answer cases with a spur at the fundamental's bin plus one and
+       minus one.
+     - tests/sfdr.test
+   * - R9
+     - Transient decks started from an operating point found only by
+       ngspice's transient fallback.
+     - low
+     - Every transient starts from zero with uic, as the supplies ramp from
+       zero.
+     - signoff's notes in the CI run
+   * - R10
+     - A Python script typed out four schematics.
+     - style
+     - The schematics are the edited source and the scripts are gone.
+     - reading

@@ -5,10 +5,10 @@ set devices {
     M0      pmos 300  0.5  30  vtail     vbp      vdd
     M1      pmos 60   0.13 6   foldn     xp       vtail
     M2      pmos 60   0.13 6   foldp     xn       vtail
-    M3      nmos 92   1    23  foldp     vbn      vss
-    M4      nmos 92   1    23  foldn     vbn      vss
-    M3C     nmos 40   1    10  foldp     cmfb     vss
-    M4C     nmos 40   1    10  foldn     cmfb     vss
+    M3      nmos 116  1    29  foldp     vbn      vss
+    M4      nmos 116  1    29  foldn     vbn      vss
+    M3C     nmos 16   1    4   foldp     cmfb     vss
+    M4C     nmos 16   1    4   foldn     cmfb     vss
     M5      nmos 72   0.5  8   voutp     gnp      foldp
     M6      nmos 72   0.5  8   voutn     gnn      foldn
     M7      pmos 144  0.2  12  voutp     gpp      srcp
@@ -75,10 +75,10 @@ set devices {
 
 # cap_cmim units: name w l top bottom, drawn left to right in one row
 set capacitors {
-    cm.C1P 12 12 cm.t1p  cm.b1p
-    cm.C2P 12 12 voutp   cmfb_out
-    cm.C2N 12 12 voutn   cmfb_out
-    cm.C1N 12 12 cm.t1n  cm.b1n
+    cm.C1P 6.3 6.3 cm.t1p  cm.b1p
+    cm.C2P 6.3 6.3 voutp   cmfb_out
+    cm.C2N 6.3 6.3 voutn   cmfb_out
+    cm.C1N 6.3 6.3 cm.t1n  cm.b1n
 }
 
 # trunks in this order from the left

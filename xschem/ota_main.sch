@@ -72,31 +72,31 @@ C {lab_pin.sym} 980 -400 0 0 {name=l30 lab=gnp}
 C {lab_pin.sym} 1020 -370 0 1 {name=l31 lab=foldp}
 C {lab_pin.sym} 1020 -400 0 1 {name=l32 lab=vss}
 T {180 uA, L = 0.5 u lowers its threshold so AN's output stays below 0.9 V at ss_cold} 1060 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=M3 l=1u w=92u ng=23 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=16.3p ad=16.3p ps=12.2u pd=12.2u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=M3 l=1u w=116u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=22.6p ad=22.6p ps=15.3u pd=15.3u}
 C {lab_pin.sym} 1020 -230 0 1 {name=l33 lab=foldp}
 C {lab_pin.sym} 980 -200 0 0 {name=l34 lab=vbn}
 C {lab_pin.sym} 1020 -170 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1020 -200 0 1 {name=l36 lab=vss}
-T {23 x N1: 230 uA, foldp held at 0.16 V by the wide-swing bias} 1060 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -50 0 0 {name=M3C l=1u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.16p ad=6.8p ps=20.4u pd=3.4u}
+T {29 x N1: 290 uA, foldp held at 0.16 V by the wide-swing bias} 1060 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -50 0 0 {name=M3C l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.24p ad=3.04p ps=10.1u pd=1.52u}
 C {lab_pin.sym} 1020 -80 0 1 {name=l37 lab=foldp}
 C {lab_pin.sym} 980 -50 0 0 {name=l38 lab=cmfb}
 C {lab_pin.sym} 1020 -20 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1020 -50 0 1 {name=l40 lab=vss}
-T {10 x N1: 100 uA, a 30% share steered by the common-mode loop, so a 5% current error moves cmfb by under 10 mV} 1060 -60 0 0 0.2 0.2 {}
+T {4 x N1: 40 uA steered by the common-mode loop} 1060 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -400 0 0 {name=M6 l=0.5u w=72u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=16.4p ad=13.7p ps=21.6u pd=3.04u}
 C {lab_pin.sym} 1620 -430 0 1 {name=l41 lab=voutn}
 C {lab_pin.sym} 1580 -400 0 0 {name=l42 lab=gnn}
 C {lab_pin.sym} 1620 -370 0 1 {name=l43 lab=foldn}
 C {lab_pin.sym} 1620 -400 0 1 {name=l44 lab=vss}
 T {matches M5} 1660 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=M4 l=1u w=92u ng=23 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=16.3p ad=16.3p ps=12.2u pd=12.2u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=M4 l=1u w=116u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=22.6p ad=22.6p ps=15.3u pd=15.3u}
 C {lab_pin.sym} 1620 -230 0 1 {name=l45 lab=foldn}
 C {lab_pin.sym} 1580 -200 0 0 {name=l46 lab=vbn}
 C {lab_pin.sym} 1620 -170 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1620 -200 0 1 {name=l48 lab=vss}
 T {matches M3} 1660 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -50 0 0 {name=M4C l=1u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.16p ad=6.8p ps=20.4u pd=3.4u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -50 0 0 {name=M4C l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.24p ad=3.04p ps=10.1u pd=1.52u}
 C {lab_pin.sym} 1620 -80 0 1 {name=l49 lab=foldn}
 C {lab_pin.sym} 1580 -50 0 0 {name=l50 lab=cmfb}
 C {lab_pin.sym} 1620 -20 0 1 {name=l51 lab=vss}
