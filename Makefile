@@ -64,15 +64,14 @@ review: all
 CROSSING_CORNERS := ss_cold_bcs ff_hot_low ff_cold_wcs sf fs
 CROSSING_BENCHES := dcgain loop boost window switches clkgen_timing hold
 
-# each block's shortest bench once at every crossing, outside CI
-crossings: all
-	rm -f build/crossings.log
-	for corner in $(CROSSING_CORNERS); do \
-	    for bench in $(CROSSING_BENCHES); do \
-	        signoff sim crossings/crossings.toml $$bench --corner $$corner >> build/crossings.log 2>&1 || exit 1; \
-	    done; \
-	done
-	cat build/crossings.log
+# each block's shortest bench once at every crossing, outside CI; the
+# corners are independent, so make -j5 crossings runs them side by side
+crossings: $(CROSSING_CORNERS:%=build/crossings/%.log)
+	cat $^
+
+build/crossings/%.log: all
+	mkdir -p build/crossings
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --out build/crossings/$* > $@ 2>&1 || { cat $@; exit 1; }
 
 clean:
 	rm -rf build

@@ -11,46 +11,53 @@ vp2 p2s 0 pulse(0 {vdd} 26n 100p 100p 23.9n 50n)
 vrun runs 0 pwl(0 0 401n 0 401.1n {vdd} 701n {vdd} 701.1n 0 1401n 0 1401.1n {vdd})
 vpd pds 0 pwl(0 0 726n 0 726.1n {vdd} 1001n {vdd} 1001.1n 0)
 
-* differential staircase around the driver's common mode, each level sampled
-* once from 425 ns and again from 1425 ns, -0.5 V held in between and after
-vinp vinps 0 pwl(0 {drive_cm+0.225} 437n {drive_cm+0.225} 437.1n {drive_cm-0.2} 487n {drive_cm-0.2}
-+ 487.1n {drive_cm+0.125} 537n {drive_cm+0.125} 537.1n {drive_cm-0.075} 587n {drive_cm-0.075}
-+ 587.1n {drive_cm+0.25} 637n {drive_cm+0.25} 637.1n {drive_cm-0.25}
-+ 1387n {drive_cm-0.25} 1387.1n {drive_cm+0.225} 1437n {drive_cm+0.225} 1437.1n {drive_cm-0.2} 1487n {drive_cm-0.2}
-+ 1487.1n {drive_cm+0.125} 1537n {drive_cm+0.125} 1537.1n {drive_cm-0.075} 1587n {drive_cm-0.075}
-+ 1587.1n {drive_cm+0.25} 1637n {drive_cm+0.25} 1637.1n {drive_cm-0.25})
-vinn vinns 0 pwl(0 {drive_cm-0.225} 437n {drive_cm-0.225} 437.1n {drive_cm+0.2} 487n {drive_cm+0.2}
-+ 487.1n {drive_cm-0.125} 537n {drive_cm-0.125} 537.1n {drive_cm+0.075} 587n {drive_cm+0.075}
-+ 587.1n {drive_cm-0.25} 637n {drive_cm-0.25} 637.1n {drive_cm+0.25}
-+ 1387n {drive_cm+0.25} 1387.1n {drive_cm-0.225} 1437n {drive_cm-0.225} 1437.1n {drive_cm+0.2} 1487n {drive_cm+0.2}
-+ 1487.1n {drive_cm-0.125} 1537n {drive_cm-0.125} 1537.1n {drive_cm+0.075} 1587n {drive_cm+0.075}
-+ 1587.1n {drive_cm-0.25} 1637n {drive_cm-0.25} 1637.1n {drive_cm+0.25})
+* -0.5 V differential, the level of the settled end, through both start-ups,
+* then a staircase around the driver's common mode sampled from 1725 ns
+vinp vinps 0 pwl(0 {drive_cm-0.25} 1687n {drive_cm-0.25} 1687.1n {drive_cm+0.225} 1737n {drive_cm+0.225}
++ 1737.1n {drive_cm-0.2} 1787n {drive_cm-0.2} 1787.1n {drive_cm+0.125} 1837n {drive_cm+0.125}
++ 1837.1n {drive_cm-0.075} 1887n {drive_cm-0.075} 1887.1n {drive_cm+0.25} 1937n {drive_cm+0.25}
++ 1937.1n {drive_cm-0.25})
+vinn vinns 0 pwl(0 {drive_cm+0.25} 1687n {drive_cm+0.25} 1687.1n {drive_cm-0.225} 1737n {drive_cm-0.225}
++ 1737.1n {drive_cm+0.2} 1787n {drive_cm+0.2} 1787.1n {drive_cm-0.125} 1837n {drive_cm-0.125}
++ 1837.1n {drive_cm+0.075} 1887n {drive_cm+0.075} 1887.1n {drive_cm-0.25} 1937n {drive_cm-0.25}
++ 1937.1n {drive_cm+0.25})
 
 .control
 save v(voutp) v(voutn) i(vdd) v(vdd) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbias_cm) v(xdut.vcm_in) v(xdut.vcm_out) v(xdut.xp) v(xdut.xn) v(xdut.cmfb)
 
 * every node starts at zero, as the supplies ramp from zero
-tran 20p 2200n uic
+tran 20p 2000n uic
 let vdiff = v(voutp)-v(voutn)
 let vcm = (v(voutp)+v(voutn))/2
 let xcm = (v(xdut.xp)+v(xdut.xn))/2
 
-* held value at the end of each hold against the sampled level, six samples
-* after start-up and six after power-down and re-enable
-let level = vector(6)
-let level[0] = 0.45
-let level[1] = -0.4
-let level[2] = 0.25
-let level[3] = -0.15
-let level[4] = 0.5
-let level[5] = -0.5
+* held value at the end of each hold against the sampled level: six holds
+* after start-up, six after power-down and re-enable, then the staircase
+let level = vector(18)*0 - 0.5
+let level[12] = 0.45
+let level[13] = -0.4
+let level[14] = 0.25
+let level[15] = -0.15
+let level[16] = 0.5
+let level[17] = -0.5
+let hold_end = vector(40)*50e-9 + 49.5e-9
+let sampled = vector(18)
+let sampled[0] = 8
+let k = 1
+while k < 18
+  let sampled[k] = sampled[k-1] + 1
+  if k eq 6
+    let sampled[k] = 28
+  end
+  let k = k + 1
+end
 let worst = 0
 let reenable_worst = 0
 let k = 0
-while k < 12
-  let tk = 449.5e-9 + k*50e-9 + floor(k/6)*700e-9
+while k < 18
+  let tk = hold_end[sampled[k]]
   meas tran held find vdiff at=$&tk
-  let e = abs(held - level[k%6])
+  let e = abs(held - level[k])
   if e gt worst
     let worst = e
   end
@@ -72,23 +79,22 @@ meas tran idd_down avg i(vdd) from=900n to=1000n
 let down_ua = -idd_down*1e6
 echo down_ua = $&down_ua
 
-* operating point at the settled end
-meas tran vout_cm find vcm at=2199.5n
-meas tran vx_cm find xcm at=2199.5n
-meas tran cmfb find v(xdut.cmfb) at=2199.5n
+* operating point at the settled end, with the input static
+meas tran vout_cm find vcm at=1699.5n
+meas tran vx_cm find xcm at=1699.5n
+meas tran cmfb find v(xdut.cmfb) at=1699.5n
 echo vout_cm = $&vout_cm
 echo vx_cm = $&vx_cm
 echo cmfb = $&cmfb
 
 * start-up from the supply ramp, and again from the release of pd: the last
-* hold end, before run rises, at which a bias net is 1 mV from its settled end
-* value, or the output common mode 2 mV. The held signal moves vcm_out, cmfb
-* and the output common mode by a few mV, so only hold ends with a static
-* input are judged, and a net still off at the last of them (399.5 ns, or
-* 1399.5 ns) or drifting over the last three hold ends gives 5000 ns, above
-* the limit.
-let hold_end = vector(44)*50e-9 + 49.5e-9
-let off = vector(44)*0
+* hold end at which a bias net is 1 mV from its value at the settled end
+* (1699.5 ns, 700 ns after pd was released), or the output common mode 2 mV.
+* The input holds the settled end's own level through both windows, so every
+* hold end is judged. A net still off at 699.5 ns or 1649.5 ns, or moving
+* by more than 0.25 mV over the last three hold ends before the settled end,
+* gives 5000 ns, above the limit.
+let off = vector(40)*0
 let drift = 0
 set nodes = ( vbn vbnc vbp vbpc vbias_cm vcm_in vcm_out cmfb )
 foreach node $nodes
@@ -102,17 +108,17 @@ foreach node $nodes output_cm
   let wave = wave_{$node}
   let band = bands[j]
   let j = j + 1
-  meas tran fin find wave at=2199.5n
+  meas tran fin find wave at=1699.5n
   let last = 0
   let k = 0
-  while k < 44
+  while k < 33
     let tk = hold_end[k]
     meas tran now find wave at=$&tk
     if abs(now - fin) gt band
       let off[k] = 1
       let last = tk
     end
-    if k ge 41 and abs(now - fin) gt 0.25e-3
+    if k ge 31 and abs(now - fin) gt 0.25e-3
       let drift = 1
     end
     let k = k + 1
@@ -123,21 +129,21 @@ end
 let startup = 0
 let reenable = 0
 let k = 0
-while k < 44
-  if off[k] gt 0 and hold_end[k] lt 400e-9
+while k < 33
+  if off[k] gt 0 and k le 13
     let startup = hold_end[k] + 50e-9 - 100e-9
   end
-  if off[k] gt 0 and hold_end[k] gt 1000e-9 and hold_end[k] lt 1400e-9
+  if off[k] gt 0 and k ge 20
     let reenable = hold_end[k] + 50e-9 - 1001e-9
   end
   let k = k + 1
 end
 let startup_ns = startup*1e9
 let reenable_ns = reenable*1e9
-if off[7] gt 0 or drift gt 0
+if off[13] gt 0 or drift gt 0
   let startup_ns = 5000
 end
-if off[27] gt 0 or drift gt 0
+if off[32] gt 0 or drift gt 0
   let reenable_ns = 5000
 end
 echo startup_ns = $&startup_ns

@@ -172,11 +172,13 @@ row says otherwise, and the README gives the CI run that makes each row.
      - At ss_hot and +0.5 V differential, M7 and M8 were 118 mV and M5
        and M6 37 mV short of saturation.
      - high
-     - The AP cmfb devices are 0.8 times its diode, so srcp and srcn sit
-       higher; M7 and M8 keep their Vds at tt, ss_cold and ff_cold. At
-       ss_hot the room of 0.29 V at the top of the swing is less than the
-       two Vdsat of M9 and M7 in the model (0.17 V each), and the margin
-       is -81.2 mV.
+     - Not fixed. Lifting the AP outputs (its cmfb devices at 0.8 of its
+       diode) kept M7 and M8 in saturation at tt, ss_cold and ff_cold, but
+       slowed start-up at ss_cold until the first held sample was 85 mV
+       off, and a resize to low current density lost gain_zero at ss_hot.
+       At ss_hot the 0.29 V between VDD and a 0.85 V output is less than
+       the model's Vdsat of M9 and M7 together (0.34 V), so the row stays
+       unmet there at -118 mV, with its three attempts recorded.
      - row stack_margin (least Vds - Vdsat of every ota transistor at zero
        and both swing ends, from tools/stacks.tcl), pending at ss_hot
    * - R5
@@ -192,9 +194,11 @@ row says otherwise, and the README gives the CI run that makes each row.
      - The SC CMFB closed about 15% a period, the outputs railed at
        start-up, and the common mode ended 17 mV high at ff_cold.
      - medium
-     - C1 = C2 = 0.22 pF, and M3C and M4C carry 100 of the 330 uA of each
-       fold node.
-     - row vout_cm at 0.59 to 0.61 V, read at the settled end
+     - Not fixed. A 30% share for M3C and M4C with C1 = C2 = 0.22 pF put
+       0.7 pF of gates on cmfb and made the common mode slower, and a
+       replica bias with C1 = C2 = 0.15 pF on a resized OTA gave 0.607 to
+       0.627 V. The circuit keeps C1 = C2 = 60 fF and a 12% share.
+     - row vout_cm at 0.59 to 0.61 V, read at the settled end, pending
    * - R7
      - Bootstrap devices exceeded the model card's 1.6 V: Vdb and Vgb
        1.94 V, Mstart's Vgs 1.61 V, the short's gate 2.20 V while run was

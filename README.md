@@ -26,14 +26,14 @@ The OTA has a PMOS input pair. Its NMOS cascodes are regulated by the booster AN
 | Port | Direction | Level |
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V, 0 V |
-| vinp, vinn | input | 0.6 V +/- 0.25 V a side, through 200 ohm |
-| voutp, voutn | output | 0.6 V +/- 0.25 V a side, 1 pF load a side |
+| vinp, vinn | input | DC-coupled, the driver's common mode (0.55 to 0.65 V) +/- 0.25 V a side, through 200 ohm |
+| voutp, voutn | output | the input common mode +/- 0.25 V a side, 1 pF load a side |
 | p1, p2 | input | 20 MHz non-overlapping phases: P1 samples, P2 holds |
 | iref | input | 10 uA into the bias block |
 | run | input | low holds the sampler in reset; raised after eight periods of P1 |
 | pd | input | high powers the bias down |
 
-The output common mode is the input common mode, sensed from vinp and vinn through two 150 kohm rppd resistors, so it is 0.6 V at every supply. run and pd are driven by the benches with the timing of the control block (pd low from the start, run high after eight periods of P1) until that block exists.
+The output common mode is the input common mode, sensed from vinp and vinn through two 150 kohm rppd resistors, so it is 0.6 V at every supply and follows the driver. The inputs must be DC-coupled, because the sense resistors are the only DC path to vcm_out, and every row holds for a driver common mode from 0.55 to 0.65 V. The sense resistors cost a gain error of 0.13% against the 200 ohm source; they are not raised, because a larger value slows the recovery of vcm_out from the charge that C1 returns each period. run and pd are driven by the benches with the timing of the control block (pd low from the start, run high after eight periods of P1, and for a power-down run falling with pd raised half a period later) until that block exists.
 
 ## Results
 

@@ -6,7 +6,13 @@ Each failure below was met while designing the whole circuit, first on schematic
 
 **Unboosted gain short of its budget (open).** The folded cascode without boosters gives 42 to 43 dB at tt, against the 55 dB of the gain budget. The NMOS folding sources M3 and M4 sit with Vds close to Vdsat (37 mV spare at tt), because the fold nodes are held at 0.16 V, so their output resistance is low and the boosters make up the difference. The boosted gain still meets gain_zero at tt (89.4 dB in the CI run). The fix is longer folding sources with lower current density, which needs the fold node budget to be worked again at ss_hot.
 
-**PMOS cascode out of saturation at the positive swing end (open).** At +0.25 V a side, M7 and M8 have a Vds - Vdsat of -19 mV at tt (stacks bench, swept to the swing end), because srcp and srcn sit only 0.22 V below VDD while the plan puts them at 0.16 V. The gain at +0.5 V differential still meets gain_pos at every corner (78.4 dB at ss_hot, the worst, in the CI run). The AP booster's output common mode sets this node, so its reference is to be lowered.
+**PMOS cascode out of saturation at the positive swing end (open).** On the extracted ota at +0.25 V a side, M7 and M8 have a Vds - Vdsat of -19 mV at tt and -118 mV at ss_hot (stacks bench), because srcp and srcn sit 0.22 to 0.23 V below VDD. The gain at +0.5 V differential still meets gain_pos at every corner. At ss_hot the 0.29 V between VDD and a 0.85 V output is less than the model's Vdsat of M9 and M7 together (0.17 V each), so no level of srcp keeps both in saturation there. Three attempts are recorded in the row stack_margin, which stays pending.
+
+**Resize to low current density (not taken).** The main devices were resized to about 0.3 uA/um (M9 and M7 at 667 um, the tail at 1067 um) with a replica vbias_cm and C1 = C2 = 0.15 pF. On the schematic the stack margin rose to +5.6 mV at ss_hot, but it was -9.6 mV at ss_cold, gain_zero fell to 79.2 dB at ss_hot, power rose to 1.62 mW, and the ac benches found no operating point at ss_cold without a nodeset. The devices would also have tripled the drawn ota. The first circuit's sizes stay.
+
+**AP outputs lifted (returned).** With MAp and MAn at 0.8 of the AP cmfb diode, the reference pair carries more of the cmfb tail and the AP outputs sit above vbpc. The stack margin on the extracted ota became 13.3, 4.3 and 23.6 mV at tt, ss_cold and ff_cold, and -81.6 mV at ss_hot, but at ss_cold the first held sample after start-up was 85 mV off, because the booster and bias had not settled when run rose. MAp and MAn are back at 1.04 of the diode.
+
+**Larger cmfb share (returned).** M3C and M4C at 100 of the 330 uA of each fold node, with C1 = C2 = 0.22 pF, put about 0.7 pF of gates on cmfb. The common mode then closed so slowly that it still drifted 2.2 us into the hold run, vout_cm read 0.571 V at ss_cold, and the held sample at ss_hot settled to 0.0464% at 20 ns. The 40 uA share and 60 fF capacitors stay, and vout_cm misses its 0.59 to 0.61 V row at ss_cold and ff_cold.
 
 ## Boosters
 
@@ -62,9 +68,9 @@ Each failure below was met while designing the whole circuit, first on schematic
 
 **A margin for any loop.** The loop and boost benches printed 180 degrees less the wrapped phase at crossover, so the AN booster with crossed inputs read 129 degrees. A margin now stands only when the return ratio is positive and above 1 at the lowest frequency and its phase stays short of 180 degrees above 0 dB.
 
-**Start-up figure with a ceiling.** The hold bench compared hold ends only up to 649.5 ns with the values at 699.5 ns, so it could never print more than 599.5 ns. It now runs to 2.2 us, compares every hold end with the settled end, and prints 5000 ns for a net still drifting over the last three hold ends.
+**Start-up figure with a ceiling.** The hold bench compared hold ends only up to 649.5 ns with the values at 699.5 ns, so it could never print more than 599.5 ns. It now runs to 2.2 us with a power-down in the middle, compares every hold end of each start-up window with the settled end, and prints 5000 ns for a net still off at the end of its window or drifting over the last three hold ends.
 
-**Second staircase not differential.** The first hold deck with a power-down drove both inputs to the same levels in its second staircase, and the held samples after re-enable were 500 mV off. The slip was in the deck, and the circuit re-enabled within 400 ns.
+**Start-up judged during the staircase.** The held staircase moved vcm_out, cmfb and the output common mode by 2 to 3 mV through the sampler's kickback on the 200 ohm source, so with the staircase inside the start-up windows every corner read 5000 ns. Both windows now hold the settled end's own input level (-0.5 V), and the staircase is sampled after them, from 1725 ns. A first version judged only the hold ends before run rose, which is stricter than the row and failed every corner, since the bias takes 300 to 400 ns. A deck slip in the first version with a power-down also drove both inputs to the same levels in its second staircase.
 
 **Warnings from the operating point.** A safe-operating-area deck with sources non-zero at time zero printed 7,477 warnings, up to 24 V, during gmin stepping. Every transient deck now starts from zero with uic, as the supplies ramp from zero.
 
