@@ -6,27 +6,29 @@
 vp1 p1s 0 pulse(0 {vdd} 1n 100p 100p 23.9n 50n)
 vp2 p2s 0 pulse(0 {vdd} 26n 100p 100p 23.9n 50n)
 
-* run rises with P1 after eight periods, falls at 701 ns with pd raised half
-* a period later; pd is released at 1001 ns and run rises eight periods on
-vrun runs 0 pwl(0 0 401n 0 401.1n {vdd} 701n {vdd} 701.1n 0 1401n 0 1401.1n {vdd})
-vpd pds 0 pwl(0 0 726n 0 726.1n {vdd} 1001n {vdd} 1001.1n 0)
+* run rises with P1 after eight periods, falls at 1401 ns with pd raised half
+* a period later; pd is released at 1701 ns and run rises eight periods on
+vrun runs 0 pwl(0 0 401n 0 401.1n {vdd} 1401n {vdd} 1401.1n 0 2101n 0 2101.1n {vdd})
+vpd pds 0 pwl(0 0 1426n 0 1426.1n {vdd} 1701n {vdd} 1701.1n 0)
 
 * -0.5 V differential, the level of the settled end, through both start-ups,
-* then a staircase around the driver's common mode sampled from 1725 ns
-vinp vinps 0 pwl(0 {drive_cm-0.25} 1687n {drive_cm-0.25} 1687.1n {drive_cm+0.225} 1737n {drive_cm+0.225}
-+ 1737.1n {drive_cm-0.2} 1787n {drive_cm-0.2} 1787.1n {drive_cm+0.125} 1837n {drive_cm+0.125}
-+ 1837.1n {drive_cm-0.075} 1887n {drive_cm-0.075} 1887.1n {drive_cm+0.25} 1937n {drive_cm+0.25}
-+ 1937.1n {drive_cm-0.25})
-vinn vinns 0 pwl(0 {drive_cm+0.25} 1687n {drive_cm+0.25} 1687.1n {drive_cm-0.225} 1737n {drive_cm-0.225}
-+ 1737.1n {drive_cm+0.2} 1787n {drive_cm+0.2} 1787.1n {drive_cm-0.125} 1837n {drive_cm-0.125}
-+ 1837.1n {drive_cm+0.075} 1887n {drive_cm+0.075} 1887.1n {drive_cm-0.25} 1937n {drive_cm-0.25}
-+ 1937.1n {drive_cm+0.25})
+* then a staircase around the driver's common mode sampled from 3125 ns
+vinp vinps 0 pwl(0 {drive_cm-0.25} 3087n {drive_cm-0.25} 3087.1n {drive_cm+0.225}
++ 3137n {drive_cm+0.225} 3137.1n {drive_cm-0.2} 3187n {drive_cm-0.2}
++ 3187.1n {drive_cm+0.125} 3237n {drive_cm+0.125} 3237.1n {drive_cm-0.075}
++ 3287n {drive_cm-0.075} 3287.1n {drive_cm+0.25} 3337n {drive_cm+0.25}
++ 3337.1n {drive_cm-0.25})
+vinn vinns 0 pwl(0 {drive_cm+0.25} 3087n {drive_cm+0.25} 3087.1n {drive_cm-0.225}
++ 3137n {drive_cm-0.225} 3137.1n {drive_cm+0.2} 3187n {drive_cm+0.2}
++ 3187.1n {drive_cm-0.125} 3237n {drive_cm-0.125} 3237.1n {drive_cm+0.075}
++ 3287n {drive_cm+0.075} 3287.1n {drive_cm-0.25} 3337n {drive_cm-0.25}
++ 3337.1n {drive_cm+0.25})
 
 .control
 save v(voutp) v(voutn) i(vdd) v(vdd) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbias_cm) v(xdut.vcm_in) v(xdut.vcm_out) v(xdut.xp) v(xdut.xn) v(xdut.cmfb)
 
 * every node starts at zero, as the supplies ramp from zero
-tran 20p 2000n uic
+tran 20p 3400n uic
 let vdiff = v(voutp)-v(voutn)
 let vcm = (v(voutp)+v(voutn))/2
 let xcm = (v(xdut.xp)+v(xdut.xn))/2
@@ -40,14 +42,17 @@ let level[14] = 0.25
 let level[15] = -0.15
 let level[16] = 0.5
 let level[17] = -0.5
-let hold_end = vector(40)*50e-9 + 49.5e-9
+let hold_end = vector(68)*50e-9 + 49.5e-9
 let sampled = vector(18)
 let sampled[0] = 8
 let k = 1
 while k < 18
   let sampled[k] = sampled[k-1] + 1
   if k eq 6
-    let sampled[k] = 28
+    let sampled[k] = 42
+  end
+  if k eq 12
+    let sampled[k] = 62
   end
   let k = k + 1
 end
@@ -75,26 +80,26 @@ echo reenable_err_mv = $&reenable_err_mv
 meas tran idd avg i(vdd) from=450n to=700n
 let power_mw = -idd*v(vdd)[length(v(vdd))-1]*1000
 echo power_mw = $&power_mw
-meas tran idd_down avg i(vdd) from=900n to=1000n
+meas tran idd_down avg i(vdd) from=1600n to=1700n
 let down_ua = -idd_down*1e6
 echo down_ua = $&down_ua
 
 * operating point at the settled end, with the input static
-meas tran vout_cm find vcm at=1699.5n
-meas tran vx_cm find xcm at=1699.5n
-meas tran cmfb find v(xdut.cmfb) at=1699.5n
+meas tran vout_cm find vcm at=3099.5n
+meas tran vx_cm find xcm at=3099.5n
+meas tran cmfb find v(xdut.cmfb) at=3099.5n
 echo vout_cm = $&vout_cm
 echo vx_cm = $&vx_cm
 echo cmfb = $&cmfb
 
 * start-up from the supply ramp, and again from the release of pd: the last
 * hold end at which a bias net is 1 mV from its value at the settled end
-* (1699.5 ns, 700 ns after pd was released), or the output common mode 2 mV.
+* (3099.5 ns, 1400 ns after pd was released), or the output common mode 2 mV.
 * The input holds the settled end's own level through both windows, so every
-* hold end is judged. A net still off at 699.5 ns or 1649.5 ns, or moving
+* hold end is judged. A net still off at 1399.5 ns or 3049.5 ns, or moving
 * by more than 0.25 mV over the last three hold ends before the settled end,
 * gives 5000 ns, above the limit.
-let off = vector(40)*0
+let off = vector(68)*0
 let drift = 0
 set nodes = ( vbn vbnc vbp vbpc vbias_cm vcm_in vcm_out cmfb )
 foreach node $nodes
@@ -108,17 +113,17 @@ foreach node $nodes output_cm
   let wave = wave_{$node}
   let band = bands[j]
   let j = j + 1
-  meas tran fin find wave at=1699.5n
+  meas tran fin find wave at=3099.5n
   let last = 0
   let k = 0
-  while k < 33
+  while k < 62
     let tk = hold_end[k]
     meas tran now find wave at=$&tk
     if abs(now - fin) gt band
       let off[k] = 1
       let last = tk
     end
-    if k ge 31 and abs(now - fin) gt 0.25e-3
+    if k ge 59 and abs(now - fin) gt 0.25e-3
       let drift = 1
     end
     let k = k + 1
@@ -129,21 +134,21 @@ end
 let startup = 0
 let reenable = 0
 let k = 0
-while k < 33
-  if off[k] gt 0 and k le 13
+while k < 62
+  if off[k] gt 0 and k le 27
     let startup = hold_end[k] + 50e-9 - 100e-9
   end
-  if off[k] gt 0 and k ge 20
-    let reenable = hold_end[k] + 50e-9 - 1001e-9
+  if off[k] gt 0 and k ge 34
+    let reenable = hold_end[k] + 50e-9 - 1701e-9
   end
   let k = k + 1
 end
 let startup_ns = startup*1e9
 let reenable_ns = reenable*1e9
-if off[13] gt 0 or drift gt 0
+if off[27] gt 0 or drift gt 0
   let startup_ns = 5000
 end
-if off[32] gt 0 or drift gt 0
+if off[60] gt 0 or drift gt 0
   let reenable_ns = 5000
 end
 echo startup_ns = $&startup_ns
