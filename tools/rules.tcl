@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+
 namespace eval gds {
     # record type: name and the data type the format requires
     variable records {
@@ -122,17 +124,7 @@ proc gds::load {path} {
     variable library_extras
     variable element_extras
     variable element_fields
-    if {![file exists $path]} {
-        fail "$path: no such file"
-    }
-    if {![file isfile $path]} {
-        fail "$path: not a regular file"
-    }
-    if {[catch {open $path rb} channel]} {
-        fail "$path: $channel"
-    }
-    set data [read $channel]
-    close $channel
+    set data [waveform::read_file $path rb]
     if {[string length $data] == 0} {
         fail "$path: empty file"
     }
@@ -590,13 +582,10 @@ proc region::rects {region} {
 }
 
 proc region::transpose {region} {
-    set rects {}
-    foreach slab $region {
-        lassign $slab x0 x1 intervals
-        foreach {y0 y1} $intervals {
-            lappend rects [list $y0 $x0 $y1 $x1]
-        }
-    }
+    set rects [lmap rect [rects $region] {
+        lassign $rect x0 y0 x1 y1
+        list $y0 $x0 $y1 $x1
+    }]
     return [from_rects $rects]
 }
 
@@ -1203,6 +1192,9 @@ proc rules {arguments} {
 try {
     set output [rules $argv]
 } trap RULES message {
+    puts stderr "rules.tcl: $message"
+    exit 1
+} trap WAVEFORM message {
     puts stderr "rules.tcl: $message"
     exit 1
 } on error message {

@@ -12,15 +12,7 @@ proc soa {arguments} {
         waveform::fail "expected one FILE, found [llength $arguments] (usage: soa.tcl FILE)"
     }
     set path [waveform::resolve [lindex $arguments 0]]
-    if {![file exists $path]} {
-        waveform::fail "$path: no such file"
-    }
-    if {![file isfile $path]} {
-        waveform::fail "$path: not a regular file"
-    }
-    if {[catch {open $path r} channel]} {
-        waveform::fail "$path: $channel"
-    }
+    set contents [waveform::read_file $path]
 
     # worst value of each device and quantity over the limit
     set worst {}
@@ -28,7 +20,7 @@ proc soa {arguments} {
     set circuit 0
     set rows 0
     set number 0
-    while {[gets $channel line] >= 0} {
+    foreach line [split $contents \n] {
         incr number
         if {[string match "Circuit: *" $line]} {
             set circuit 1
@@ -37,13 +29,11 @@ proc soa {arguments} {
         } elseif {[string first "has exceeded" $line] >= 0} {
             if {![regexp $warning_pattern $line -> device quantity text limit_name limit_text]
                     || $limit_name ne $quantity} {
-                close $channel
                 waveform::fail "$path: line $number: unreadable warning '$line'"
             }
             set value [waveform::number $text]
             set limit [waveform::number $limit_text]
             if {$value eq "" || $limit eq ""} {
-                close $channel
                 waveform::fail "$path: line $number: '$text' or '$limit_text' is not a number"
             }
             set key [list $device $quantity]
@@ -53,7 +43,6 @@ proc soa {arguments} {
             dict set limits $key $limit
         }
     }
-    close $channel
 
     if {!$circuit} {
         waveform::fail "$path: not an ngspice log (no 'Circuit:' line)"

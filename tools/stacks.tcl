@@ -3,22 +3,10 @@ source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 # gates on these nets are switches of the cmfb, which sit in triode by design
 set switch_gates {c1 c1_b c2 c2_b}
 
-proc read_text {path} {
-    if {![file isfile $path]} {
-        waveform::fail "$path: no such file"
-    }
-    if {[catch {open $path r} channel]} {
-        waveform::fail "$path: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # every MOS of the flat extracted cell: name -> {drain gate source model}
 proc transistors {path cell} {
     set lines {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [waveform::read_file $path] \n] {
         if {[string match +* $line] && [llength $lines] > 0} {
             lset lines end "[lindex $lines end] [string range $line 1 end]"
         } else {
@@ -63,7 +51,7 @@ proc operating_points {path cell} {
     set point ""
     set names {}
     set line_number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [waveform::read_file $path] \n] {
         incr line_number
         set words [regexp -all -inline {\S+} $line]
         if {[lrange $words 0 1] eq {stacks point} && [llength $words] == 3} {

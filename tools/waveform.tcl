@@ -81,19 +81,25 @@ proc waveform::resolve {path} {
     return $path
 }
 
-# wrdata file
-proc waveform::load {path} {
+# whole contents of a file, r for text or rb for bytes
+proc waveform::read_file {path {mode r}} {
     if {![file exists $path]} {
         fail "$path: no such file"
     }
     if {![file isfile $path]} {
         fail "$path: not a regular file"
     }
-    if {[catch {open $path r} channel]} {
+    if {[catch {open $path $mode} channel]} {
         fail "$path: $channel"
     }
-    set text [read $channel]
+    set contents [read $channel]
     close $channel
+    return $contents
+}
+
+# wrdata file
+proc waveform::load {path} {
+    set text [read_file $path]
 
     set header {}
     set times {}
