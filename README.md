@@ -14,7 +14,7 @@ The OTA has a PMOS input pair. Its NMOS cascodes are regulated by the booster AN
         +-----------+------------------------------+-----------+
         |                                                      |
  vinp --+  sampler                       ota                   |
- vinn --+  2 x 0.5 pF, bootstrapped   +-------------------+    |
+ vinn --+  2 x 0.5 pF, boosted      +-------------------+    |
         |  gates, output short        | ota_main          |    |
         |             xp, xn -------->| boost_an boost_ap |----+--> voutp
         |<---- flip-around -----------| cmfb_sc           |-------> voutn
@@ -37,48 +37,65 @@ The output common mode is the input common mode, sensed from vinp and vinn throu
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/samplehold.toml`, made by `.ci/run` on a clean clone on 2026-12-24, on schematic netlists. No layout has been drawn or extracted yet. Worst is the worst value over the four corners (tt, ss_cold, ss_hot, ff_cold), or over the five mismatch samples at tt for sfdr_mismatch.
+The figures below come from `signoff sim` of each bench at each corner on 2026-12-25 (SFDR, offset and the driver rows from the CI run below), on the design as committed, with the ota drawn and extracted (capacitance only) and the bias, sampler and clkgen on their schematic netlists with estimated wire loads. The same benches run in CI through `signoff run`, and the CI run of that day is given under CI below. Worst is the worst value over the four corners (tt, ss_cold, ss_hot, ff_cold), or over the five mismatch samples at tt for sfdr_mismatch.
 
 | Row | Limit | tt | Worst | At |
 |---|---|---|---|---|
-| gain_zero | at least 80 dB | 89.4 dB | 87.4 dB | ss_hot |
-| gain_pos | at least 70 dB | 87.4 dB | 78.4 dB | ss_hot |
-| gain_neg | at least 70 dB | 87.4 dB | 78.4 dB | ss_hot |
-| pm_hold | at least 60 deg | 71.4 deg | 69.9 deg | ff_cold |
-| settle_20ns | at most 0.05% | 0.0004% | 0.0016% | ss_hot |
-| settle_23ns | at most 0.02% | 0.0004% | 0.0016% | ss_hot |
-| sfdr | at least 60 dBc | 91.8 dBc | 80.7 dBc | ss_cold |
-| sfdr_mismatch | at least 60 dBc | | 90.3 dBc | tt, sample 3 of 5 |
+| gain_zero | at least 80 dB | 89.3 dB | 87.3 dB | ss_hot |
+| gain_pos, gain_neg | at least 70 dB | 87.3 dB | 78.4 dB | ss_hot |
+| pm_hold | at least 60 deg | 71.0 deg | 69.8 deg | ss_cold |
+| settle_20ns | at most 0.05% | 0.0015% | 0.0096% | ss_hot |
+| settle_23ns | at most 0.02% | 0.0011% | 0.0044% | ss_hot |
+| sfdr | at least 60 dBc | 78.7 dBc | 73.9 dBc | ss_hot |
+| sfdr_mismatch | at least 60 dBc | | 78.5 dBc | tt, sample 3 of 5 |
 | sndr_model | at least 57 dB | no model yet | | pending |
-| power | at most 2.5 mW | 1.17 mW | | tt only |
-| window_ap_low | at least 1 | 1.67 | 1.52 | ff_cold |
-| window_ap_high | at least 1 | 5.31 | 5.10 | ss_hot |
-| window_an_low | at least 1 | 1.86 | 1.74 | ff_cold |
-| window_an_high | at least 1 | 3.24 | 3.10 | ss_cold |
-| sfdr_9mhz (stretch) | at least 62 dBc | 84.5 dBc | | tt only |
-| offset_sigma (stretch) | at most 3 mV | 2.98 mV | | tt, 20 samples |
-| hold_tt | at most 2 mV | 0.70 mV | | tt only |
-| hold | at most 2 mV | 0.70 mV | 0.78 mV | ff_cold |
-| pm_cm | at least 45 deg | 105.6 deg | 102.7 deg | ss_cold |
-| pm_boost_ap | at least 45 deg | 49.6 deg | 49.4 deg | ss_hot |
-| pm_boost_an | at least 45 deg | 51.0 deg | 48.3 deg | ss_cold |
-| pm_cm_ap | at least 45 deg | 75.6 deg | 75.5 deg | ss_hot |
-| pm_cm_an | at least 45 deg | 85.7 deg | 84.3 deg | ff_cold |
-| startup | at most 1500 ns | 350 ns | 600 ns | ss_cold |
+| power | at most 2.5 mW | 1.19 mW | | tt only |
+| window_ap_low | at least 1 | 1.55 | 1.45 | ff_cold |
+| window_ap_high | at least 1 | 5.02 | 4.86 | ss_hot |
+| window_an_low | at least 1 | 1.61 | 1.55 | ff_cold |
+| window_an_high | at least 1 | 3.27 | 3.10 | ss_hot |
+| sfdr_9mhz (stretch) | at least 62 dBc | 72.8 dBc | | tt only |
+| offset_sigma (stretch) | at most 3 mV | 1.98 mV | | tt, 20 samples |
+| hold_tt, hold | at most 2 mV | 0.74 mV | 0.82 mV | ff_cold |
+| pm_cm | at least 45 deg | 106.5 deg | 103.8 deg | ss_cold |
+| pm_boost_ap | at least 45 deg | 47.4 deg | 47.1 deg | ss_cold |
+| pm_boost_an | at least 45 deg | 50.9 deg | 48.6 deg | ss_cold |
+| pm_cm_ap | at least 45 deg | 65.0 deg | 65.0 deg | tt |
+| pm_cm_an | at least 45 deg | 83.3 deg | 80.2 deg | ff_cold |
+| startup | at most 1500 ns | 649.5 ns | 799.5 ns | ss_cold |
 | model_agree | at most 0.5 mV | no model yet | | pending |
-| logic_failures, logic_checks, logic_unknown | 0, at least 64, 0 | no control logic yet | | pending |
-| flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, then slack at least 0 ns | no flow yet | | pending |
-| vout_cm (the project's own) | 0.58 to 0.62 V | 0.610 V | 0.619 V | ff_cold |
+| logic and flow rows | | no control logic yet | | pending |
+| ota_pm (signoff/ota.toml) | at least 60 deg | 71.5 deg | | every corner met in CI |
 
-The rows of the model, the control logic and its flow have no bench yet and stand in signoff/pending, with the parts that are not built yet and the plan's budgets that are still missed. The verdict of that run is SIGNOFF OPEN.
+The project's own rows:
+
+| Row | Limit | tt | Worst | At |
+|---|---|---|---|---|
+| vout_cm, at the settled end of the hold run | 0.59 to 0.61 V | 0.611 V | 0.621 V | ff_cold, pending |
+| reenable, from the release of pd | at most 1500 ns | 798.5 ns | 998.5 ns | ss_cold |
+| stack_margin, least Vds - Vdsat of the ota | at least 0 mV | -19.4 mV | -118.1 mV | ss_hot, pending |
+| soa, pairs over the 1.6 V safe operating area | 0 | 0 | 0 | every corner |
+| gain_zero, gain_pos, gain_neg with the driver at 0.55 and 0.65 V | 80, 70, 70 dB | | 86.9, 74.8, 74.8 dB | ss_hot, driver at 0.55 V |
+| hold_drive_low, hold_drive_high | at most 2 mV | | 0.82 mV, 0.81 mV | ff_cold |
+| LU.b (tools/rules.tcl) | 20 um | 10.4 um worst, 0 violations | | layout |
+| spacing beside wide metal (tools/rules.tcl) | 0 violations | 0 | | layout |
+
+The drawn ota is 82.08 um by 228 um (18,714 um2), DRC-clean in the kit's deck and matched by LVS. ss_hot sets the gain rows and the settling, ss_cold the margins, and ff_cold the hold error and the output common mode.
+
+### CI
+
+CI_PARAGRAPH
 
 ## Use
 
 ```
-make          # netlists every xschem leaf into build/spice
-make sim      # hold and settle at tt through signoff sim, with their figures
-make test     # Tcl tests of the measurement scripts, then signoff run, whole
-make review   # every mid-rail gate's resistance and every stack device's Vds - Vdsat, at tt
+make            # netlists every xschem leaf into build/spice, and draws the ota into build/gds/ota.gds
+make sim        # hold and settle at tt through signoff sim, with their figures
+make test       # Tcl tests of the measurement scripts, the layout rules, then signoff run on both configurations
+make rules      # LU.b and the spacing beside wide metal on build/gds/ota.gds
+make review     # every mid-rail gate's resistance at tt
+make -j5 crossings  # each block's shortest bench at the five crossings, outside CI
+make plot       # doc/ota_layout.png from the built layout
 ```
 
 `make test` is the test command that CI runs. It needs these tools:
@@ -88,10 +105,12 @@ make review   # every mid-rail gate's resistance and every stack device's Vds - 
 | signoff | the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending |
 | ngspice | every bench |
 | xschem | netlisting the leaf cells |
-| tclsh with tcllib | the SFDR and settling measurements and their tests |
-| the IHP SG13G2 PDK under PDK_ROOT | devices and corners |
+| magic | drawing the ota from layout/ota.tcl with the kit's device generators, and signoff's extraction |
+| netgen, klayout | signoff's LVS and the kit's DRC deck |
+| tclsh with tcllib | the measurements (SFDR, settling, stack margins, safe operating area, layout rules) and their tests |
+| the IHP SG13G2 PDK under PDK_ROOT | devices, corners, Magic and KLayout technology |
 
-.ci/run installs the missing packages, works with an empty HOME and ends in failure on SIGNOFF FAIL or ERROR. Its wall time on 8 cores was 930 s (15.5 minutes) for that run.
+.ci/run installs the missing packages, works with an empty HOME, runs `make test`, prints signoff/pending, and fails unless each configuration ends in SIGNOFF PASS or SIGNOFF OPEN.
 
 ## Sources
 
@@ -99,26 +118,59 @@ make review   # every mid-rail gate's resistance and every stack device's Vds - 
 |---|---|
 | xschem/ | one leaf cell a file: ota_main, boost_an, boost_ap, cmfb_sc, bias, sampler, clkgen |
 | spice/ota.spice, spice/samplehold.spice | the levels above the leaves, hand-written |
-| benches/ | ngspice decks, one per bench of the signoff configuration (switches and stacks run only by make review), the clkgen timing deck and two shared includes |
-| tools/ | the SFDR and settling measurements, run after the decks |
-| tests/ | tcltest tests of the measurements, their input cases and the planted fault |
-| signoff/ | the configuration, the locked limits (an exact copy) and the pending list |
-| doc/ | the design review table and the design failures |
+| layout/ota.tcl | the drawn ota, one Magic script; layout/plot.tcl draws doc/ota_layout.png from it |
+| benches/ | ngspice decks, one per bench of the configurations (switches run only by make review), the clkgen timing deck and the shared includes |
+| tools/ | the measurements run after the decks (SFDR, settling, stack margins, safe operating area) and tools/rules.tcl, which reads the GDS |
+| tests/ | tcltest tests of the measurements, their input cases and the planted faults |
+| signoff/ | the two configurations, the locked limits (exact copies) and the pending list |
+| crossings/ | the configuration of the five crossing corners that make crossings runs |
+| doc/ | the design review table, the design failures and the layout plot |
 
-ota_main, cmfb_sc and bias were drawn in xschem. boost_an and boost_ap are typed out by xschem/boost_sch.py, sampler by xschem/sampler_sch.py and clkgen by xschem/clkgen_sch.py, all through xschem/schematic.py, because they are regular. Each of these schematics says which script typed it out, and its device sizes and notes are edited in the script.
+The boost_an, boost_ap, sampler and clkgen schematics were first typed out by a Python script from a table of sizes. That script is gone, and every .sch file is the edited source, with its sizes and notes.
 
-The planted fault, tests/faults/an_inputs_crossed.patch, crosses the inputs of the AN booster in a copy of spice/ota.spice, so the booster's differential loop regenerates instead of regulating. signoff applies it, rebuilds and requires hold_tt to fail.
+Every loop of the ota opens at a pair of its ports: each booster's outputs (an_outp, ap_outp) against the cascode and cmfb sense gates that they drive (gnp, gpp), and the cmfb capacitors (cmfb_out) against the gates on cmfb. spice/samplehold.spice joins each pair, and every bench instantiates the ota cell, so the drawn and extracted ota is the one simulated.
+
+## Planted faults
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| the gates of the AN booster's input pair wired to the opposite fold nodes in layout/ota.tcl | tests/faults/an_inputs_crossed.patch | hold_tt, and pm_boost_an in a second entry (samplehold.toml, on the extracted ota) |
+| one finger of the input pair wired to the other side of the common centroid | tests/faults/ota_centroid_swap.patch | lvs of signoff/ota.toml |
+
+## Layout
+
+layout/ota.tcl draws the ota in Magic from the kit's device generators, 82.08 um by 228 um (18,714 um2). It holds one table of every device's size and terminals, places rows in signal-flow order from the bottom (tail, input pair, folding sources, NMOS cascodes with AN's NMOS devices, AN's PMOS devices, AP's NMOS devices, PMOS cascodes with AP's PMOS devices, PMOS sources, C1 and C2), and wires them with explicit paint. The input pair is a two-by-two common centroid with dummies and its own N+ ring, the sources and cascodes of each pair are interdigitated, each booster's input pair is an ABBA centroid, and C1 and C2 of both sides are one row of cap_cmim units. The nets of the gain-boosting loops are short local risers: 17 to 25 fF of wiring on each booster output and its gates, and 63 to 69 fF on the fold and source nodes, against 100 fF and 130 to 141 fF when they went out to a trunk channel. The bias lines, supplies, clocks and ports run on metal4 trunks at the left edge, and every port is labelled on metal in the top cell.
+
+![ota layout](doc/ota_layout.png)
+
+## Crossings
+
+`make -j5 crossings` runs each block's shortest bench once at the five crossings that the specification's ranges allow: ss_cold_bcs (ss, -40 C, 1.14 V, bcs passives), ff_hot_low (ff, 85 C, 1.14 V), ff_cold_wcs (ff, -40 C, 1.26 V, wcs passives), sf and fs (1.2 V, 27 C). The figures below come from `signoff sim crossings/crossings.toml` with the same benches, run corner by corner on 2026-12-25 outside CI, the ota extracted. The hold bench of the crossings configuration was not run at these corners in that session, for lack of time.
+
+| Bench, figure | ss_cold_bcs | ff_hot_low | ff_cold_wcs | sf | fs |
+|---|---|---|---|---|---|
+| dcgain, gain_zero / gain_pos (dB) | 92.2 / 90.5 | 85.9 / 75.9 | 91.7 / 90.7 | 89.5 / 87.5 | 89.2 / 87.1 |
+| loop, pm_deg / pm_cm_deg | 66.9 / 106.0 | 72.1 / 108.8 | 72.7 / 102.5 | 71.1 / 106.0 | 70.8 / 107.1 |
+| boost, pm_an / pm_ap (deg) | 48.3 / 47.1 | 52.5 / 49.3 | 50.2 / 48.1 | 50.7 / 47.2 | 51.0 / 47.2 |
+| boost, pm_cm_an / pm_cm_ap (deg) | 85.8 / 71.2 | 83.6 / 62.1 | 79.2 / 64.9 | 82.4 / 66.2 | 83.9 / 63.9 |
+| window, ap_low / ap_high | 1.43 / 4.92 | 1.58 / 5.19 | 1.60 / 5.25 | 1.57 / 5.01 | 1.53 / 4.99 |
+| window, an_low / an_high | 1.51 / 3.15 | 1.66 / 3.32 | 1.69 / 3.44 | 1.63 / 3.26 | 1.60 / 3.28 |
+| switches, input gate change over 0.32 to 0.88 V (ohm) | 108.0 | 26.6 | 14.6 | 22.9 | 34.8 |
+| clkgen_timing, p1e to p1d / p1d to p2l (ps) | 255 / 645 | 290 / 650 | 186 / 763 | 262 / 673 | 254 / 659 |
+
+Every row of the specification that these benches measure is met at every crossing. The input gates change by 108 ohm at ss_cold_bcs, against the 85 ohm that the plan aims at for third-harmonic distortion, and this stands in signoff/pending.
 
 ## Review runs
 
-`make review` was run once at tt on 2026-12-24 (schematic). Every mid-rail gate (input, flip-around and output short) is 139 to 148 ohm over 0.32 to 0.88 V, a change of 8.3 ohm against the 85 ohm aim. The lowest Vds - Vdsat of a stack device is -19 mV (M7 and M8, the PMOS cascodes, at the +0.25 V swing end of their side), then 26 mV (M5, M6) and 30 mV (M3c, M4c). Both booster stacks keep at least 36 mV.
+`make review` runs the switches bench at tt. The input gates change by 28.4 ohm over 0.32 to 0.88 V at tt and 70.7 ohm at ss_cold, against the 85 ohm aim, and the boosted gate nodes peak at 1.42 to 1.47 V over the four corners (switches and soa benches, signoff sim, 2026-12-25). The stacks bench is a row of its own now.
 
 ## Open items
 
-- M7 and M8 leave saturation by 19 mV at the swing ends at tt, because srcp and srcn sit 0.22 V below VDD instead of 0.16 V. The gain rows are still met, and the AP output level is to be lowered.
-- The folded cascode alone gives 42 to 43 dB at tt against the 55 dB budget, and each booster's folding pole is 3.4 to 4.7 times its unity-gain frequency against an aim of 7.
-- At ss_hot the ac fixture and the hold transient differ by 6.5 mV in vx_cm, against the 5 mV agreement that the design review asks for.
-- The NMOS of each bootstrapped gate sees about 2.0 V from gate to channel at ff_cold. This has not been simulated against the kit's oxide stress limits.
-- The model, the control logic with its flow, the layout of the ota and their planted faults are not built yet.
+- The output common mode misses its own 0.59 to 0.61 V row at tt (0.611 V) and ff_cold (0.621 V), because the static error of the switched-capacitor CMFB depends on the corner. A larger CMFB share made the loop too slow.
+- M7 and M8 leave saturation at the +0.25 V end (-19.4 mV at tt, -118.1 mV at ss_hot). At ss_hot there is not room for both Vdsat of the PMOS stack, and the gain rows still hold there.
+- The ac fixtures and the settled end of the hold run differ by up to 12.2 mV in vx_cm at ss_cold, against the 5 mV of the plan.
+- The folded cascode alone gives 42 to 43 dB against the 55 dB budget, and each booster's folding pole is 3.4 to 4.7 times its unity-gain frequency against 7. The booster margins are 47.1 to 51.0 degrees on the extracted ota.
+- No loop margin has been shown yet by a small step in a transient.
+- The model, the control logic with its flow, and their planted faults are not built yet.
 
-doc/failures.md has the cause and fix of every design failure met so far, and doc/design_review.rst the project's review table.
+doc/failures.md has the cause and fix of every design failure met so far, and doc/design_review.rst the project's review tables.
