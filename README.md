@@ -84,7 +84,7 @@ The drawn ota is 82.08 um by 228 um (18,714 um2), DRC-clean in the kit's deck an
 
 ### CI
 
-CI_PARAGRAPH
+`.ci/run` was run once on a clean clone of main (commit 2995fef) with an empty HOME on 2026-12-25, and every figure of the tables above that it makes agreed with the bench runs. signoff/ota.toml ended in SIGNOFF PASS (DRC, LVS, extraction, ota_pm at every corner and the centroid fault). signoff/samplehold.toml had run every bench at every corner, with the rows open only under signoff/pending, and was still running its planted faults 80 minutes in, against the 30 minute aim, when this README was written, so its last line is not recorded here. The 3.4 us hold runs set that time: each takes 10 to 20 minutes, and a planted fault reruns one of them. After that run only the README, doc/, signoff/pending, the stack margin's attempt records, the hold benches' time allowance and a refactor of the Tcl file reading (119 Tcl tests passed, make rules clean) were committed.
 
 ## Use
 
