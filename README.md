@@ -84,7 +84,7 @@ The drawn ota is 82.08 um by 228 um (18,714 um2), DRC-clean in the kit's deck an
 
 ### CI
 
-`.ci/run` was run once on a clean clone of main (commit 2995fef) with an empty HOME on 2026-12-25, and every figure of the tables above that it makes agreed with the bench runs. signoff/ota.toml ended in SIGNOFF PASS (DRC, LVS, extraction, ota_pm at every corner and the centroid fault). signoff/samplehold.toml had run every bench at every corner, with the rows open only under signoff/pending, and was still running its planted faults 80 minutes in, against the 30 minute aim, when this README was written, so its last line is not recorded here. The 3.4 us hold runs set that time: each takes 10 to 20 minutes, and a planted fault reruns one of them. After that run only the README, doc/, signoff/pending, the stack margin's attempt records, the hold benches' time allowance and a refactor of the Tcl file reading (119 Tcl tests passed, make rules clean) were committed.
+`.ci/run` was run once on a clean clone of main (commit 2995fef) with an empty HOME on 2026-12-25. It exited 0 in 4314 s (72 minutes, against the 30 minute aim) with SIGNOFF PASS for signoff/ota.toml (DRC, LVS, extraction, ota_pm at every corner, the centroid fault caught) and SIGNOFF OPEN for signoff/samplehold.toml, whose only failures stand in signoff/pending and whose two planted faults were caught (1409 s). Every figure of that run agreed with the bench runs in the tables above. The 3.4 us hold runs set the time: each takes 10 to 20 minutes, and the planted fault reruns one of them. After that run only the README, doc/, signoff/pending, the stack margin's attempt records, an hour's time allowance on the hold benches and a refactor of the Tcl file reading (119 Tcl tests passed, make rules clean) were committed, and CI was not run again on them.
 
 ## Use
 
