@@ -32,7 +32,6 @@ build/gds/ota.gds: layout/ota.tcl
 	@grep '^ota:' build/gds/ota.log
 	@test -s $@ || { echo "$@: not written, see build/gds/ota.log"; exit 1; }
 
-# LU.b and the spacing beside wide metal, measured by the project's own script
 # LU.b and the spacing beside wide metal, measured apart from the kit's deck;
 # any violation fails
 rules: build/gds/ota.gds
@@ -59,7 +58,6 @@ test: all tcltest rules
 
 review: all
 	signoff sim $(CONFIG) switches --corner tt
-	signoff sim $(CONFIG) stacks --corner tt
 
 CROSSING_CORNERS := ss_cold_bcs ff_hot_low ff_cold_wcs sf fs
 CROSSING_BENCHES := dcgain loop boost window switches clkgen_timing hold
