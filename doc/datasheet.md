@@ -25,7 +25,7 @@ tutboostsamplehold is the front-end sample-and-hold of a 10-bit, 20 MS/s pipelin
 | Block | Function |
 |---|---|
 | sh_ctrl | synchronises en to P1, releases pd, raises run eight P1 edges later; standard cells, routed by the stock OpenROAD flow |
-| clkgen | early (p1e), delayed (p1d) and hold (p2l) phases from p1 and p2; while run is low the sampler tracks |
+| clkgen | early (p1e), delayed (p1d) and hold (p2l) phases from p1 and p2; while run is low, p1d and p2l stay low and p1e high, so the input and flip-around gates are open, the bottom plates float, the top plates sit at vcm_in and the outputs are shorted |
 | bias | wide-swing cascode mirror from iref for the OTA and both boosters; OTA input common mode near 0.3 V; output common mode from the input |
 | sampler | bottom-plate sampling on 0.5 pF a side, input and flip-around gates boosted by lifting each boost capacitor's bottom plate by two NMOS thresholds (0.75 to 0.97 V) in place of VDD, to 1.25 to 1.46 V over the corners and crossings, plain transmission-gate output short |
 | ota | PMOS-input folded cascode, boosters AN and AP with their own continuous-time CMFB, switched-capacitor main CMFB (C1 60 fF, C2 25 fF) |
@@ -65,7 +65,7 @@ The inputs must be DC-coupled. The output common mode is the input common mode, 
 
 While P1 is high the input gates connect vinp and vinn to the bottom plates of the sampling capacitors, whose top plates sit at the OTA's input common mode; the early phase p1e opens the top plates first, so the sample is taken there. During P2 the flip-around gates connect the bottom plates to the outputs and the OTA drives the held value. Held samples are read 24.45 ns after the fall of P1 (49.5 ns into each 50 ns period).
 
-sh_ctrl passes en through two flip-flops clocked by the rising edge of p1. On the first edge that sees the synchronised enable, pd falls and the bias starts. That is the third P1 edge after en rises, or the fourth when en changes inside the first flip-flop's setup window. run rises eight P1 edges after pd, on the eleventh or twelfth edge after en, which is 500 to 550 ns after en at 20 MHz, and the first held sample follows in that period. Its differential value is within the hold row; the output common mode settles 100 to 250 ns later (row first_sample). When the synchronised enable falls, run falls on the next edge, which stops the clocks with the sampler tracking, and pd rises one edge after it. If run has not yet risen, pd rises on that same edge. rst_n clears both flip-flops of the synchroniser, the count, run (low) and pd (high).
+sh_ctrl passes en through two flip-flops clocked by the rising edge of p1. On the first edge that sees the synchronised enable, pd falls and the bias starts. That is the third P1 edge after en rises, or the fourth when en changes inside the first flip-flop's setup window. run rises eight P1 edges after pd, on the eleventh or twelfth edge after en, which is 500 to 550 ns after en at 20 MHz, and the first held sample follows in that period. Its differential value is within the hold row; the output common mode settles 100 to 250 ns later (row first_sample). When the synchronised enable falls, run falls on the next edge, which stops the clocks with the input and flip-around gates open, and pd rises one edge after it. If run has not yet risen, pd rises on that same edge. rst_n clears both flip-flops of the synchroniser, the count, run (low) and pd (high).
 
 | Signal | Edge | From en |
 |---|---|---|
